@@ -1,7 +1,9 @@
 # Active voltage doubler: netlists, counts and layouts from the spec, then the tests and sign-off
 
 SPEC ?= spec/avd.spec
-PDK_ROOT ?= /opt/pdk
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT must name the folder that holds sky130A)
+endif
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PDK_ROOT
 

@@ -25,7 +25,7 @@ make test    # the tcltest suites, then signoff run signoff/avd.toml on what mak
 | signoff | the project's sign-off |
 | GNU make | the build |
 
-The process kit is sky130A under `$PDK_ROOT` (default /opt/pdk). On Debian, .ci/run installs the packages tcl, tcllib and make when they are missing. The EDA tools are not Debian packages here, so .ci/run only checks that they are on PATH and stops with a message naming the one that is missing.
+The process kit is sky130A under `$PDK_ROOT`, which must be set, as must `$PYTHON_EXE`. On Debian, .ci/run installs the packages tcl, tcllib and make when they are missing. The EDA tools are not Debian packages here, so .ci/run only checks that they are on PATH and stops with a message naming the one that is missing.
 
 ## Sign-off
 
