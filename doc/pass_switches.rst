@@ -12,8 +12,10 @@ Choice of the counts
 
 The counts were set from the kit's on-resistance per micron at the worst
 corner, ss at 100 C, with a gate drive of 3.4 V and 50 mV across one device. A single
-device gives 2.80 kohm um for the N finger and 8.24 kohm um for the P finger,
-so 22 x 50 um gives 2.54 ohm and 38 x 50 um gives 4.34 ohm. That leaves about
+50 um device gives 2.80 kohm um for the N finger and 8.24 kohm um for the P
+finger, so 22 x 50 um gives 2.54 ohm and 38 x 50 um gives 4.34 ohm. The
+single-device run of tests/ron_extracted.test in the CI run named under
+Results gives the same figures (2.5411 ohm and 4.3377 ohm). That leaves about
 0.45 ohm and 0.65 ohm for the wiring under the specification's 3.0 ohm and
 5.0 ohm.
 

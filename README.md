@@ -2,7 +2,7 @@
 
 fulcrum-doubler is the wireless power front end of a neural-recording SoC on SKY130. A 13.56 MHz tank delivers about 2 V peak through an off-chip capacitor of 100 nF, and an active voltage doubler turns it into a supply near 3.4 V. Two pass switches carry the power: N1 from the switch node VD to VSS and P1 from VD to VOUT. Common-gate comparators turn each switch on near its peak, a calibration comparator sets their offsets, and a start-up circuit holds the doubler passive until its supply is high enough. Every device is an nfet_g5v0d10v5 or pfet_g5v0d10v5. The design follows the paper "A Low-Power High-Efficiency Inductive Link Power Supply for Neural Recording and Stimulation System-on-Chip" (section 2.1 for the doubler, section 3 and equation 2 for the efficiency).
 
-A sizing tool in Tcl will choose the switch widths from gm/ID and Ron tables. Until it exists, the pass-switch arrays are built from a hand-set first cut (spec/first_cut.counts): 22 N fingers and 38 P fingers, each 50 um wide with L = 0.5 um. Magic Tcl scripts paint the fingers, tile them into the arrays avd_n1 and avd_p1 with metal 3 and 4 straps and guard rings, and a Tcl writer produces the matching netlists. The arrays are signed off in DRC, LVS and extraction, and their on-resistance is measured on the extracted netlists at all five corners (doc/pass_switches.rst).
+A sizing tool in Tcl will choose the switch widths from gm/ID and Ron tables. Until it exists, the pass-switch arrays are built from a hand-set first cut (spec/first_cut.counts): 22 N fingers and 38 P fingers, each 50 um wide with L = 0.5 um. Magic Tcl scripts paint the fingers, tile them into the arrays avd_n1 and avd_p1 with metal 3 and 4 straps and guard rings, and a Tcl writer produces the matching netlists. The arrays are signed off in DRC, LVS and extraction, and their on-resistance is measured on the extracted netlists at all five corners, as the design note "Pass switches N1 and P1" in doc/ describes.
 
 ## Commands
 
