@@ -1,5 +1,4 @@
-# N1 and P1 pass-switch arrays, tiled from the counts file
-# Run from the project's root: AVD_COUNTS names the counts file, AVD_MAG the output folder.
+# N1 and P1 pass-switch arrays, tiled from the counts file (procs, sourced by layout/make_arrays.tcl)
 
 source mag/avd_finger.tcl
 source sizer/counts.tcl
@@ -67,14 +66,48 @@ proc arrays::label {name layer x0 y0 x1 y1 index} {
     select clear
 }
 
-# one array of kind n or p; returns its ports in order
-proc arrays::build {kind count width} {
+# inner edges and widths of the rings of an array, in um
+proc arrays::frame {kind count width} {
     variable gap
     variable ring
     variable connector
     variable well_gap
     variable well_ring
     variable well_over
+    set shape [dict get $finger::shape $kind]
+    lassign $finger::bar near far
+    set left [dict get $shape left]
+    set right [expr {$left + $count * [dict get $shape pitch] + $connector}]
+
+    set rx0 [expr {$left - $gap}]
+    set rx1 [expr {$right + $gap}]
+    set ry0 [expr {-$far - $gap}]
+    set ry1 [expr {$width + $far + $gap}]
+    dict set frame inner [list $rx0 $ry0 $rx1 $ry1 $ring]
+
+    set ox0 [expr {$rx0 - $ring - $well_gap}]
+    set ox1 [expr {$rx1 + $ring + $well_gap}]
+    set oy0 [expr {$ry0 - $ring - $well_gap}]
+    set oy1 [expr {$ry1 + $ring + $well_gap}]
+    if {$kind eq "n"} {
+        # n+ tap centred in the n-well ring
+        dict set frame well [list $ox0 $oy0 $ox1 $oy1 $well_ring]
+        set inset [expr {($well_ring - $ring) / 2.0}]
+        dict set frame outer [list [expr {$ox0 - $inset}] [expr {$oy0 - $inset}] \
+            [expr {$ox1 + $inset}] [expr {$oy1 + $inset}] $ring]
+    } else {
+        set reach [expr {$ring + $well_over}]
+        dict set frame well [list [expr {$rx0 - $reach}] [expr {$ry0 - $reach}] \
+            [expr {$rx1 + $reach}] [expr {$ry1 + $reach}] 0]
+        dict set frame outer [list $ox0 $oy0 $ox1 $oy1 $ring]
+    }
+    return $frame
+}
+
+# one array of kind n or p; returns its ports in order
+proc arrays::build {kind count width} {
+    variable ring
+    variable connector
     set shape [dict get $finger::shape $kind]
     dict with shape {}
     lassign $finger::bar near far
@@ -112,10 +145,8 @@ proc arrays::build {kind count width} {
 
     # inner tap ring, joined to every finger's tap stripe, which steps clear of
     # the butted source of N1 where it leaves the finger
-    set rx0 [expr {$xl - $gap}]
-    set rx1 [expr {$xg + $gap}]
-    set ry0 [expr {-$far - $gap}]
-    set ry1 [expr {$width + $far + $gap}]
+    set frame [frame $kind $count $width]
+    lassign [dict get $frame inner] rx0 ry0 rx1 ry1
     if {$kind eq "n"} {
         lassign {mvpsd mvpsc mvnsd mvnsc} tap_layer tap_contact outer_layer outer_contact
     } else {
@@ -132,20 +163,14 @@ proc arrays::build {kind count width} {
     }
 
     # outer ring: n-well on VDDA around N1, p+ on VSS around the well of P1
-    set ox0 [expr {$rx0 - $ring - $well_gap}]
-    set ox1 [expr {$rx1 + $ring + $well_gap}]
-    set oy0 [expr {$ry0 - $ring - $well_gap}]
-    set oy1 [expr {$ry1 + $ring + $well_gap}]
+    lassign [dict get $frame well] wx0 wy0 wx1 wy1 well_width
     if {$kind eq "n"} {
-        ring nwell $ox0 $oy0 $ox1 $oy1 $well_ring
-        set inset [expr {($well_ring - $ring) / 2.0}]
-        tap_ring $outer_layer $outer_contact [expr {$ox0 - $inset}] [expr {$oy0 - $inset}] \
-            [expr {$ox1 + $inset}] [expr {$oy1 + $inset}] $ring
+        ring nwell $wx0 $wy0 $wx1 $wy1 $well_width
     } else {
-        rect nwell [expr {$rx0 - $ring - $well_over}] [expr {$ry0 - $ring - $well_over}] \
-            [expr {$rx1 + $ring + $well_over}] [expr {$ry1 + $ring + $well_over}]
-        tap_ring $outer_layer $outer_contact $ox0 $oy0 $ox1 $oy1 $ring
+        rect nwell $wx0 $wy0 $wx1 $wy1
     }
+    lassign [dict get $frame outer] ox0 oy0 ox1 oy1
+    tap_ring $outer_layer $outer_contact $ox0 $oy0 $ox1 $oy1 $ring
 
     # ports on metal, the straps' labels in the middle of their bands
     set centre [expr {($xl + $xr) / 2.0}]
@@ -155,7 +180,7 @@ proc arrays::build {kind count width} {
     }
     label VD metal4 {*}[dict get $place VD] 1
     set inner_y [expr {$ry1 + $ring / 2.0}]
-    set outer_y [expr {$oy1 + $ring / 2.0 + ($kind eq "n" ? ($well_ring - $ring) / 2.0 : 0)}]
+    set outer_y [expr {$oy1 + $ring / 2.0}]
     if {$kind eq "n"} {
         label VSS metal4 {*}[dict get $place VSS] 2
         label GN metal1 $xr [expr {$middle - 1.0}] $xg [expr {$middle + 1.0}] 3
@@ -168,27 +193,3 @@ proc arrays::build {kind count width} {
     label VSS metal1 0.0 [expr {$outer_y - 0.2}] 1.0 [expr {$outer_y + 0.2}] 5
     return {VD VOUT GP VNW VSS}
 }
-
-# Magic stays at its prompt after an uncaught error, so every failure exits here
-if {[catch {
-    set counts [counts::read $env(AVD_COUNTS)]
-    set width [dict get $counts finger_width_um]
-    set output $env(AVD_MAG)
-    file mkdir $output
-    addpath $output
-
-    foreach kind {n p} {
-        load avd_${kind}finger
-        finger::draw $kind $width
-        save $output/avd_${kind}finger
-    }
-    foreach {kind cell} {n avd_n1 p avd_p1} {
-        load $cell
-        arrays::build $kind [dict get $counts ${kind}1_fingers] $width
-        save $output/$cell
-    }
-} problem]} {
-    puts stderr "layout/avd_arrays.tcl: $problem"
-    exit 1
-}
-quit -noprompt

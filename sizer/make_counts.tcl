@@ -30,4 +30,9 @@ puts $channel "# Written by sizer/make_counts.tcl from [file tail $spec_path] an
 dict for {key value} $counts {
     puts $channel [list $key $value]
 }
+puts $channel "switches \{"
+dict for {name switch} [counts::switches $counts] {
+    puts $channel "    [list $name $switch]"
+}
+puts $channel "\}"
 close $channel
