@@ -34,7 +34,9 @@ source, because its well is VNW and not the source.
 Array
 -----
 
-layout/avd_arrays.tcl tiles the fingers from the counts file. The gate bars
+layout/avd_arrays.tcl tiles the fingers from the counts file, and
+layout/make_arrays.tcl runs it in Magic, saves the cells and writes their GDS
+to build/gds for the guard ring check. The gate bars
 are joined by a metal 1 connector at the right end. The source and drain are
 strapped across all fingers by bands of metal 3 and metal 4, with the source
 band over the lower half of the fingers and the drain band over the upper
@@ -62,8 +64,94 @@ VNW    metal1  P1     well and inner n+ ring
 VSS    metal1  P1     outer p+ ring
 =====  ======  =====  =================================
 
-The closure of the rings is not proved by a check yet. The guard ring check
-comes with the next part of the work and stands on signoff/pending until then.
+Guard ring check
+----------------
+
+checks/guard_ring.py proves the four rings on the GDS of the built arrays.
+``make check-guard`` runs it, and ``make test`` runs it ahead of sign-off. It
+reads the switch table of the counts file through the sizing tool's own Tcl
+reader (``counts::expected``), so it expects exactly what the layout was
+built from: the cell that holds each switch, the nets of its drain, source
+and gate, its finger count, and its rings from the inside out with their
+layers and nets.
+
+The check flattens the cell and extracts its nets and thick-oxide devices with
+KLayout, naming each net by its label. A finger of N1 is an nfet_g5v0d10v5
+gate with its source and drain on VD and VSS and its gate on GN, and a finger
+of P1 is a pfet_g5v0d10v5 gate between VD and VOUT with its gate on GP. The
+check fails unless it finds exactly the count of the table. A finger whose
+gate bar is cut off from the connector is not counted.
+
+Each layer of a ring is then judged on its own. The layers are ptap (tap
+under p+ implant), ntap (tap under n+ implant) and nwell.
+
+1. The ring is the smallest shape of that layer whose holes hold every finger
+   (for an outer ring, the whole of the ring inside it). The fingers' own tap
+   stripes are part of that shape, which is why a finger sits in a hole of
+   its own.
+2. Any other shape of that layer that reaches over the fingers without
+   enclosing them is an open ring, so a cut ring is reported as open even
+   where a closed ring of the same layer lies further out.
+3. The outer contour of the ring must be its bounding box, because every ring
+   is drawn as a rectangular frame. A cut anywhere leaves a notch. That
+   matters beside the first finger, where the finger's own tap stripe would
+   otherwise close a loop around every device.
+4. The net, probed on the ring itself, must carry the label of the table.
+
+A cut of one grid step across the top of the n-well ring of N1 prints::
+
+    N1: 22 of 22 fingers found in avd_n1
+    N1 p+ ring: ptap closed, on VSS
+    N1 n-well ring: open near (43.092, 55.399) um in nwell
+    N1 n-well ring: open near (43.092, 54.799) um in ntap
+    ...
+    guard rings: FAIL
+
+tests/guard_ring.test builds arrays of three fingers a switch with
+tests/cases/guard_ring_cases.tcl, one Magic run a case, and changes exactly
+one thing in each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Case
+     - Outcome
+   * - both arrays as tiled
+     - pass, 3 fingers each and 5 ring layers closed
+   * - a closed p+ ring on VSS outside the whole of N1
+     - pass, and the inner p+ ring is the one judged
+   * - a gap in the side of the p+ ring of N1, beside the first finger
+     - fail
+   * - a gap in the top of the p+ ring of N1
+     - fail
+   * - a gap in the n-well ring of N1
+     - fail, in nwell and in ntap
+   * - a gap in the n+ ring of P1
+     - fail
+   * - a gap in the outer p+ ring of P1
+     - fail
+   * - a gap in the p+ ring of N1 with a closed p+ ring outside it
+     - fail
+   * - the outer ring of P1 labelled VNW
+     - fail, on the wrong net
+   * - the outer ring of P1 without its label
+     - fail, on an unlabelled net
+   * - N1 with its first finger deleted
+     - fail, 2 of 3 fingers
+   * - a missing or unreadable GDS, a switch in no layout, a cell in two
+     - fail
+   * - a counts file that is missing, garbled, has no switch table or a bad ring
+     - fail
+
+The faults guard_ring_p1_gap and guard_ring_n1_gap in signoff/avd.toml patch
+layout/avd_arrays.tcl to cut one grid step across the top of the outer p+ ring
+of P1 and across the n-well ring of N1. signoff's faults check runs
+``make check-guard`` on each patched copy and expects the ring to be reported
+open. The check judges only what the table names. A ring drawn as anything
+but a rectangular frame, or a shape of a ring layer that merely overlaps an
+array, is reported open, so the check errs towards failing when the arrays
+are placed in the whole block.
 
 Wiring resistance
 -----------------

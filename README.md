@@ -2,16 +2,16 @@
 
 fulcrum-doubler is the wireless power front end of a neural-recording SoC on SKY130. A 13.56 MHz tank delivers about 2 V peak through an off-chip capacitor of 100 nF, and an active voltage doubler turns it into a supply near 3.4 V. Two pass switches carry the power: N1 from the switch node VD to VSS and P1 from VD to VOUT. Common-gate comparators turn each switch on near its peak, a calibration comparator sets their offsets, and a start-up circuit holds the doubler passive until its supply is high enough. Every device is an nfet_g5v0d10v5 or pfet_g5v0d10v5. The design follows the paper "A Low-Power High-Efficiency Inductive Link Power Supply for Neural Recording and Stimulation System-on-Chip" (section 2.1 for the doubler, section 3 and equation 2 for the efficiency).
 
-A sizing tool in Tcl will choose the switch widths from gm/ID and Ron tables. Until it exists, the pass-switch arrays are built from a hand-set first cut (spec/first_cut.counts): 22 N fingers and 38 P fingers, each 50 um wide with L = 0.5 um. Magic Tcl scripts paint the fingers, tile them into the arrays avd_n1 and avd_p1 with metal 3 and 4 straps and guard rings, and a Tcl writer produces the matching netlists. The arrays are signed off in DRC, LVS and extraction, and their on-resistance is measured on the extracted netlists at all five corners, as the design note "Pass switches N1 and P1" in doc/ describes.
+A sizing tool in Tcl will choose the switch widths from gm/ID and Ron tables. Until it exists, the pass-switch arrays are built from a hand-set first cut (spec/first_cut.counts): 22 N fingers and 38 P fingers, each 50 um wide with L = 0.5 um. Magic Tcl scripts paint the fingers, tile them into the arrays avd_n1 and avd_p1 with metal 3 and 4 straps and guard rings, and a Tcl writer produces the matching netlists. The arrays are signed off in DRC, LVS and extraction, and their on-resistance is measured on the extracted netlists at all five corners, as the design note "Pass switches N1 and P1" in doc/ describes. A layout check of ours, in KLayout Python, finds every finger of both switches in the built GDS and proves each of their four guard rings closed and on its net.
 
 ## Commands
 
 ```
-make         # counts, netlists and layouts from spec/avd.spec, into build/
-make test    # the tcltest suites, then signoff run signoff/avd.toml on what make built
+make         # counts, netlists, layouts and GDS from spec/avd.spec, into build/
+make test    # the tcltest suites, the guard ring check, then signoff run signoff/avd.toml on what make built
 ```
 
-`make SPEC=other.spec` builds from another spec file. CI runs `.ci/run`, which installs what is missing, checks the tools and calls `make test`.
+`make SPEC=other.spec` builds from another spec file, and `make check-guard` runs the guard ring check alone. CI runs `.ci/run`, which installs what is missing, checks the tools and calls `make test`.
 
 ## Tools
 
@@ -20,7 +20,7 @@ make test    # the tcltest suites, then signoff run signoff/avd.toml on what mak
 | ngspice | testbenches and the kit's Ron per micron |
 | Magic | leaf cells, arrays, extraction |
 | Netgen | LVS, through signoff |
-| KLayout Python module, through `$PYTHON_EXE` | layout checks |
+| KLayout Python module, through `$PYTHON_EXE` | the guard ring check, which also needs tkinter there to read the counts file with the sizing tool's own Tcl |
 | tclsh 8.6 with tcllib and tcltest | sizing tool and tests |
 | signoff | the project's sign-off |
 | GNU make | the build |
@@ -40,6 +40,7 @@ The process kit is sky130A under `$PDK_ROOT`, which must be set, as must `$PYTHO
 | bench/ | ngspice testbenches |
 | mag/ | the finger cells, painted by a Magic Tcl script |
 | layout/ | Magic Tcl tiling scripts |
+| checks/ | the guard ring check |
 | signoff/ | sign-off configuration, copied limits and the pending list |
-| tests/ | tcltest suites and their cases |
+| tests/ | tcltest suites, their cases (tests/cases) and the fault patches (tests/faults) |
 | doc/ | design notes and the design review table |
