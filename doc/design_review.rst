@@ -96,9 +96,10 @@ section of the architecture that now carries each fix is given in parentheses.
        cost. Fingers are wide, the block holds about 150 devices, the first
        segment is 30 us, the start-up fault is aimed at a row at tt only, and a
        merged extraction of ours is the fallback (CI budget).
-     - Not built yet. The CI build will print the time of each stage, the first
-       full layout will give the per-cycle cost, and one whole run will be
-       timed.
+     - .ci/run prints the time of each stage. The per-cycle cost of the
+       extracted N1 and P1 arrays is measured by bench/cycle_cost.sp (see R6,
+       measured, below, and the design note CI budget). One whole run of the
+       block will be timed once it is drawn.
    * - R7
      - medium
      - The agreement checks could not catch a factor of two in P_Tr,sw or
@@ -154,14 +155,191 @@ section of the architecture that now carries each fix is given in parentheses.
        finger counts, rings and nets from the sizing tool. It fails unless it
        finds and proves all of them. A second fault cuts the n-well ring of N1
        (Layout, Sign-off).
-     - Not built yet. The guard ring check will bring its tcltest suite (tiled
-       array, missing switch, a gap in each ring, wrong net, missing or
-       unreadable layout) and the guard_ring_p1_gap and guard_ring_n1_gap
-       command faults. The N1 and P1 arrays are now tiled with their rings
-       drawn closed, and they are the layout the check will read.
+     - checks/guard_ring.py reads the flattened GDS of each array and the
+       switch table of the counts file. Its suite tests/guard_ring.test covers
+       the arrays as tiled, a gap of one grid step in each of the four rings
+       (and one more beside the first finger, where the finger's own tap
+       stripe would close a loop), a closed ring outside an open one, a ring
+       on the wrong net and one without a label, a finger missing, and
+       missing, unreadable or short layouts and counts. ``make test`` runs the
+       check on the built arrays, and the faults guard_ring_p1_gap and
+       guard_ring_n1_gap are caught in the faults check of ``signoff run``.
 
 Two concerns that could not be shown as failures also changed the design. The
 start-up hysteresis is now at least 200 mV, because a late turn-off at the
 hand-over can return about 50 mV from a 10 nF output, and the filter's fast
 corners run at 4.0 V, because the doubler's output can reach about 3.7 V loaded
 at ff_cold and near 4 V unloaded.
+
+Second round
+------------
+
+A second reading of the architecture against the specification brought three
+more cases, which were also filed with the project as cases from a second
+review. Each is entered below as it held for the architecture. The per-cycle
+cost of the extracted switch arrays, which R6 left to a measurement, is entered
+as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - R12
+     - high
+     - At a 1 mA load (the regulator's minimum) N1 of 3 ohm with 3 ns of
+       delay passes only about 0.12 nC, so VD never reaches the -0.22 V
+       turn-off trip. The early-turn-off offset opens N1 at 6 ns with VD still
+       negative, the offset disengages and CMP_N fires a second pulse into a
+       rising VD, which returns about 0.1 nC. Pulses were counted at 500 ohm
+       only.
+     - A latch in each driver is set by its switch's first turn-off and
+       cleared by the CAL edge that opens the switch's next conduction half
+       cycle (Comparators).
+     - Not built yet. The rows light_n1_pulses and light_p1_pulses
+       (load_light, one pulse at every corner) are in signoff/avd.toml and
+       wait on signoff/pending for the bench and the driver latch.
+   * - R13
+     - high
+     - V_on was held 200 mV under the passive output at 500 ohm only. At
+       160 ohm the diodes must carry about 2.8 times the current for the same
+       output, so the plateau is lower, a V_on allowed by the old rule can sit
+       above it, and the doubler stays passive after a start or a short loss
+       of the link into 160 ohm. No bench started into 160 ohm.
+     - V_on is held 200 mV under the passive plateau at 160 ohm at every
+       corner, and the sizing tool reports that margin (Start-up).
+     - Not built yet. The rows startup_160_handovers, startup_160_lift and
+       relink_160_handovers (tt and ss_hot) are in signoff/avd.toml and wait
+       on signoff/pending. The passive plateau of our own arrays was run with
+       bench/passive.sp, and it lies well below the architecture's table (see below),
+       which makes this case worse. That stands on signoff/pending as
+       miss:avd:passive_plateau.
+   * - R14
+     - high
+     - The steady-state solver balanced P1's charge against the load charge
+       alone, while VDDA and VDRV are strapped to VOUT. At that point C_L
+       loses about 0.65 mA, about 8% of the input energy, VOUT reads about
+       30 mV high, and a signed drift_pct of -8% passes a row of 2%.
+     - The C_L imbalance is P1's charge less the load, VDDA and VDRV charges,
+       and balance_pct and drift_pct are magnitudes (Netlists and
+       testbenches).
+     - Not built yet. The rows balance_500 (1%) and drift_500 (2%) are in
+       signoff/avd.toml and wait on signoff/pending for the load bench and
+       its solver. signoff fails a figure that meets a lone maximum only by
+       being negative, so a signed drift of -8% cannot pass drift_500 either.
+   * - R6, measured
+     - high
+     - The extracted N1 and P1 arrays alone (60 devices, 2,934 resistors,
+       64 capacitors) cost 1.93 core-seconds per simulated cycle at tt with a
+       0.2 ns maximum step, against 0.157 for their schematic, where the whole
+       block may take 0.35.
+     - The whole block is signed off on an extracted netlist of our own with
+       a smaller resistor network, which signoff accepts only if it matches
+       the schematic and holds at least half of Magic's capacitance (CI
+       budget).
+     - bench/cycle_cost.sp, run with ``signoff sim`` at tt on 2026-12-22 in a
+       clone of main at commit 784ce80. The figures, the counts and what
+       they predict are in the design note CI budget. Our own extraction is
+       not built yet.
+
+The architecture's table of the passive plateau gives 2.02 V at 500 ohm and 1.84 V at
+160 ohm at ss and 100 C for diode-connected switches of 1100 and 1900 um. Our
+arrays have exactly these widths. bench/passive.sp ties the gate of N1 to VSS
+and the gate of P1 to VOUT, holds the well of P1 at the higher of VD and VOUT
+with two cross-coupled pfet_g5v0d10v5 in the bench, and starts every node at
+0 V with C_IN = 100 nF and C_L = 10 nF. It prints the mean of VOUT over the
+last 2 us of 40 us (plateau_v) and over the 2 us before.
+
+==========  ==========  ==========  ===================
+Corner      500 ohm     160 ohm     Plan (500 / 160)
+==========  ==========  ==========  ===================
+ss_hot      1.742 V     1.343 V     2.02 / 1.84 V
+tt          1.846 V     1.463 V     2.34 / 2.18 V
+ss_cold     1.852 V     1.480 V     2.66 / 2.50 V
+ff_hot      1.859 V     1.447 V     2.05 / 1.86 V
+==========  ==========  ==========  ===================
+
+These are runs of ``signoff sim signoff/avd.toml passive --schematic`` at each
+corner, with ``--at rload=160`` for 160 ohm, on 2026-12-22 in a clone of main
+at commit 784ce80. Every run had settled to about 0.1 mV in 2 us, and halving
+the maximum step moved the plateau at ss_hot and 160 ohm by 0.09 mV. The
+schematic carries no junction areas on the fingers, so it leaves out the drain
+junction of N1 that the architecture relies on in every passive cycle.
+
+Every plateau is lower than the architecture's, by 0.2 to 0.8 V, and the step from 500
+to 160 ohm costs about 0.4 V instead of 0.16 to 0.19 V. With the lowest figure
+at ss_hot, V_on must stay at or under about 1.14 V there for a margin of
+200 mV at 160 ohm. The paper's threshold of 1.54 V at ss and 100 C then lies
+0.20 V above our 160 ohm plateau, which is the failing case of R13 in our own
+numbers. We could not find the conditions behind the architecture's table. The
+start-up circuit is not built yet, so the case stays open on signoff/pending.
+
+Third round
+-----------
+
+The changes of the second round were read again against the whole
+architecture in one pass, by reading only. Five faults could be shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - R15
+     - high
+     - The cycle budget left out the calibration bench, load_light and the
+       von_above_passive fault, and a start-up that never hands over runs to
+       102 us, which came to 65 to 73 minutes on two cores before extraction.
+       Settling read on raw VOUT could never pass 0.1% under 50 to 145 mV of
+       ripple.
+     - von_above_passive is caught by a row of ours at tt, settling is judged
+       on cycle means, the delay and calibration benches simulate one cell,
+       and startup_160 and relink_160 run at tt and ss_hot. About 9,400
+       cycles, so c must be 0.35 core-seconds or less (CI budget).
+     - .ci/run prints the stage times. The design note CI budget spreads the
+       cycles over the testbenches at the measured and the budgeted cost.
+       The benches themselves are not built yet.
+   * - R16
+     - medium
+     - The C_IN balance used forward charges only, so a mismatch sample with
+       5% reverse on N1 and 0.5% on P1 reads a 4.5% imbalance at its true
+       steady state and voids its run.
+     - Both balances use net charges, read from the VD pin for C_IN and from
+       the VOUT pin less the load, VDDA and VDRV charges for C_L.
+     - Not built yet. It comes with the solver of the load bench, together
+       with a mismatch sample near the limit whose balance_pct must stay
+       under 1%.
+   * - R17
+     - medium
+     - startup_160.final_v was held at 3.0 V, but at ss and 100 C the active
+       output at 160 ohm is about 2.75 to 3.0 V, so a working doubler failed a
+       row of ours at the corner of least margin.
+     - startup_160 holds handovers at 1 and lift_v at 0.5 V or more, and
+       3.0 V stays a row at 500 ohm only.
+     - Not built yet. The rows startup_160_handovers and startup_160_lift
+       are in signoff/avd.toml and wait on signoff/pending.
+   * - R18
+     - medium
+     - The power wiring was sized for about 60 mA peak. The real peaks are
+       about 100 mA at 500 ohm and up to 200 mA (65 mA rms) at 160 ohm at the
+       lowest-Ron corner, and signoff checks no current density.
+     - The engine reports peak, rms and mean switch currents, and the straps
+       and vias are sized for 160 ohm at the lowest-Ron corner under the
+       kit's rules, with the hand calculation in the layout note.
+     - Not built yet. It comes with the sizing engine and the layout of the
+       whole block.
+   * - R19
+     - medium
+     - Rows of ours held the pulse count at 160 ohm, but load_160 printed
+       neither pulses nor offwindow_ua, so a clean build would fail CI on a
+       missing figure.
+     - load_160 prints n1_pulses, p1_pulses and offwindow_ua.
+     - Not built yet. It comes with the load_160 bench.

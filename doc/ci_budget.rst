@@ -1,0 +1,176 @@
+CI budget
+=========
+
+CI must finish within 60 minutes on a machine that may have only two cores.
+We therefore count the budget in simulated cycles of the extracted doubler,
+each at a cost c in core-seconds. The architecture counts about 9,400 cycles
+for a clean CI run with its faults and asks for c of 0.35 core-seconds or less
+for the whole block (design review finding R15). We judge the figures
+against a looser budget of 0.5 as well. This note measures c on the part of
+the block that is drawn so far, the N1 and P1 arrays.
+
+Testbench
+---------
+
+bench/cycle_cost.sp runs the power path of the doubler with both arrays
+switched by ideal gate sources in place of the comparators and drivers. A 2 V
+peak sine at 13.56 MHz drives VIN, C_IN = 100 nF couples it to VD, N1 connects
+VD to VSS and P1 connects VD to VOUT. VOUT carries C_L = 1 uF and
+R_L = 500 ohm, and VDDA and VNW are tied to it. The gate sources swing between
+0 and 3.4 V with 1 ns edges and hold each switch on for 12 ns, N1 around the
+negative peak of VIN and P1 (GP low) around the positive peak.
+
+VOUT starts at 3.5 V and VD at 1.8 V, which is the steady state for this gate
+window, so the run does not spend its cycles settling. On the extracted arrays
+the mean of VOUT moves from 3.5003 V in the first cycle to 3.5033 V in the
+last, and V_CIN ends at 1.788 V.
+
+The deck runs exactly 20 cycles with a maximum step of 0.2 ns on one ngspice
+thread and prints cycles, vout_first_v, vout_v and vcin_v. It also calls
+``rusage all``, so the run log holds the timings of ngspice. We take c from the
+line "Transient analysis time" divided by 20. ngspice reads that figure from
+getrusage as the user CPU time of its process, so with one thread it is in
+core-seconds. It leaves out netlist loading and all that signoff does before
+the simulation starts.
+
+The bench has a ``[[bench]]`` entry in signoff/avd.toml but no ``[[spec]]``
+row, so ``signoff run`` never runs it. It is a measurement and gates nothing.
+
+Results
+-------
+
+==========================  =======  ======  =======  =====  ========  =========
+Netlist                     Step     Solver  CPU (s)  c      Wall (s)  VOUT (V)
+==========================  =======  ======  =======  =====  ========  =========
+extracted                   0.2 ns   SPARSE  39.63    1.98   80.3      3.503329
+extracted, second run       0.2 ns   SPARSE  37.42    1.87   77.5      3.503329
+extracted                   0.05 ns  SPARSE  120.84   6.04   160.3     3.503327
+extracted                   0.2 ns   KLU     14.07    0.70   53.7      3.503329
+schematic                   0.2 ns   SPARSE  3.14     0.157  4.5       3.504661
+schematic                   0.2 ns   KLU     3.12     0.156  4.2       3.504661
+==========================  =======  ======  =======  =====  ========  =========
+
+CPU is the transient CPU time of the 20 cycles and c is that time per cycle in
+core-seconds. Wall is the wall time of the whole ``signoff sim`` command, which
+for the extracted netlist includes signoff's extraction and match of both
+arrays (ngspice itself took 40.3 s of the 80.3 s). VOUT is the mean over the
+last cycle. Every run printed cycles = 20.
+
+The extracted arrays cost 1.93 core-seconds per cycle (the mean of the two
+runs) against 0.157 for their schematic, twelve times as much for the same 60
+devices. The 0.05 ns step costs three times the 0.2 ns step and moves VOUT by
+2 uV, so 0.2 ns is small enough for this circuit.
+
+The matrix shows where the time goes. The extracted run solves 677 equations
+with 8,367 non-zeros and 9,682 fill-ins, against 309, 1,937 and 156 on the
+schematic. Factoring took 27.2 s of the 39.6 s and loading 8.5 s. The cost
+therefore comes from the resistor network and not from the devices.
+
+A signoff run uses ngspice's default solver (SPARSE 1.3). For the two
+KLU rows we added ``options = "klu"`` under ``[spice]`` in signoff/avd.toml
+for one run each. KLU brings the extracted arrays down to 0.70 with the same
+VOUT and leaves the schematic unchanged. The configuration in the repository
+keeps the default.
+
+The first measurement quoted in the architecture gave 1.07 and 2.9 on the
+extracted arrays at 0.2 and 0.05 ns and 0.10 on the schematic. Our figures are
+1.6 to 2.1 times higher while the ratios between them are similar. Other jobs
+shared the machine during our runs (load average 0.5 to 2.4 on 8 cores), and
+the absolute figures depend on the machine, so the budget must in the end be
+judged on the stage times that CI prints.
+
+Extracted arrays
+----------------
+
+signoff simulates the netlists it extracts with ``parasitics = "rc"`` and
+copies them into each run folder as cells.spice.
+``signoff extract signoff/avd.toml avd_n1 avd_p1`` writes the same
+subcircuits to build/extracted/avd_n1.spice and build/extracted/avd_p1.spice.
+
+=======  =======  =========  ==========  =====  ===============
+Array    Devices  Resistors  Capacitors  Nodes  Wiring cap (fF)
+=======  =======  =========  ==========  =====  ===============
+N1       22       1,401      24          142    909
+P1       38       1,533      40          235    2,865
+Total    60       2,934      64          377    3,774
+=======  =======  =========  ==========  =====  ===============
+
+Nodes are the distinct net names on the port and element lines, without the
+internal nodes of the device models. The counts were taken with::
+
+   awk '/^\.subckt/{c=$2; for(i=3;i<=NF;i++) n[c,$i]} /^X/{d[c]++; for(i=2;i<=5;i++) n[c,$i]} /^R/{r[c]++; n[c,$2]; n[c,$3]} /^C/{k[c]++; n[c,$2]; n[c,$3]} END{for(x in n){split(x,p,SUBSEP); m[p[1]]++} for(c in d) print c, "devices", d[c], "resistors", r[c], "capacitors", k[c], "nodes", m[c]}' build/extracted/avd_n1.spice build/extracted/avd_p1.spice
+
+The wiring capacitance is the sum of the capacitor values. Note that the
+resistors form a dense network rather than a ladder along the straps. There
+are almost eight resistors for every node, no two of them join the same pair
+of nodes, and their values run from 4.4 mohm to 2 Gohm.
+
+What this predicts for the block
+--------------------------------
+
+The whole block adds the comparators, drivers, keepers, start-up cell and
+their wiring to these arrays, so the arrays alone give a floor for c. The
+table spreads the architecture's cycle count over the testbenches at the
+measured 1.93 and at the budget of 0.35.
+
+============================================  ======  ============  ============
+Testbench runs                                Cycles  At 1.93       At 0.35
+                                                      (core-min)    (core-min)
+============================================  ======  ============  ============
+load_500, load_160, load_light, five corners  900     29            5.3
+load_500, 40 mismatch samples                 800     26            4.7
+startup, five corners                         2,050   66            12.0
+startup_160 and relink_160, tt and ss_hot     2,200   71            12.8
+reverse-charge faults                         600     19            3.5
+startup_diode_open and von_above_passive, tt  2,800   90            16.3
+Total                                         9,350   301           54.5
+============================================  ======  ============  ============
+
+The architecture rounds the total to about 9,400 cycles. At that count the
+arrays alone take about 300 core-minutes, or two and a half hours on two cores.
+A c of 0.5 would take 78 core-minutes and 0.35 would take 55.
+
+Neither 0.5 nor 0.35 is reachable on the arrays as Magic extracts them. The
+arrays alone cost 3.9 times the first figure and 5.5 times the second, and
+both figures are meant for the whole block. KLU alone does not close the gap
+either. At 0.70 the arrays would use 55 minutes of two cores with nothing else
+simulated.
+
+The architecture plans for this. The whole block will be signed off on an
+extracted netlist of our own with a much smaller resistor network, for example
+with the straps of each array lumped into a few resistors per finger group and
+parallel fingers merged. It is named by ``extracted = "path"`` in the
+configuration, and signoff accepts it only if it matches the schematic and
+holds at least half of Magic's capacitance (455 fF on N1 and 1,433 fF on P1).
+Its Ron must stay within 2% of the Ron on signoff's own extraction, which the
+ron rows measure on both.
+
+The schematic sets the floor for such a netlist, at 0.157 for the 60 array
+devices. If c grows with the device count alone, a schematic of about 150
+devices would come to roughly 0.39 on this machine. That is a scaling from
+these runs and was not simulated, but it means the 0.35 figure leaves
+little room for the resistors of the reduced netlist, and KLU is worth taking
+along since it cost nothing on the schematic.
+
+Runs
+----
+
+All figures above come from corner tt (27 C, 2.0 V input peak) on
+2026-12-22, in a clone of main at commit 784ce80 with bench/cycle_cost.sp and
+its ``[[bench]]`` entry added. The runs were made one at a time.
+
+================================  ==============================================================  =========
+Run                               Command                                                         Start UTC
+================================  ==============================================================  =========
+extracted, 0.2 ns                 ``signoff sim signoff/avd.toml cycle_cost --corner tt``         15:18
+schematic, 0.2 ns                 ``... cycle_cost --corner tt --schematic``                      15:19
+extracted, 0.05 ns                ``... cycle_cost --corner tt --at maxstep=0.05n``               15:19
+counts                            ``signoff extract signoff/avd.toml avd_n1 avd_p1`` and awk      15:24
+extracted, 0.2 ns, KLU            ``... cycle_cost --corner tt``, with ``[spice]`` KLU added      15:26
+schematic, 0.2 ns, KLU            ``... cycle_cost --corner tt --schematic``, KLU added           15:27
+extracted, 0.2 ns, second run     ``... cycle_cost --corner tt``                                  15:27
+================================  ==============================================================  =========
+
+Each run leaves its deck and log in
+build/signoff/avd.sim.cycle_cost/spec/cycle_cost/tt/ (tt_maxstep_0.05n for the
+short step) as run.sp and run.log, and the next run empties that folder.
