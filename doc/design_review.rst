@@ -265,18 +265,24 @@ ff_hot      1.859 V     1.447 V     2.05 / 1.86 V
 
 These are runs of ``signoff sim signoff/avd.toml passive --schematic`` at each
 corner, with ``--at rload=160`` for 160 ohm, on 2026-12-22 in a clone of main
-at commit 784ce80. Every run had settled to about 0.1 mV in 2 us, and halving
-the maximum step moved the plateau at ss_hot and 160 ohm by 0.09 mV. The
-schematic carries no junction areas on the fingers, so it leaves out the drain
-junction of N1 that the architecture relies on in every passive cycle.
+at commit 784ce80 with the bench added. Every run had settled to about 0.1 mV
+in 2 us, and halving the maximum step moved the plateau at ss_hot and 160 ohm
+by 0.09 mV. The schematic carries no junction areas on the fingers, so it
+leaves out the drain junction of N1 that the architecture relies on in every
+passive cycle. Two more runs of the same bench on the extracted arrays
+(``signoff sim signoff/avd.toml passive --corner ss_hot``, 19 minutes each),
+which carry the junctions and the wiring, gave 1.825 V at 500 ohm and 1.407 V
+at 160 ohm.
 
-Every plateau is lower than the architecture's, by 0.2 to 0.8 V, and the step from 500
-to 160 ohm costs about 0.4 V instead of 0.16 to 0.19 V. With the lowest figure
-at ss_hot, V_on must stay at or under about 1.14 V there for a margin of
-200 mV at 160 ohm. The paper's threshold of 1.54 V at ss and 100 C then lies
-0.20 V above our 160 ohm plateau, which is the failing case of R13 in our own
-numbers. We could not find the conditions behind the architecture's table. The
-start-up circuit is not built yet, so the case stays open on signoff/pending.
+Every plateau is lower than the architecture's, by 0.2 to 0.8 V on the
+schematic, and the step from 500 to 160 ohm costs about 0.4 V instead of 0.16
+to 0.19 V. With the lowest figure at ss_hot, V_on must stay at or under about
+1.14 V there on the schematic, or 1.21 V on the extracted arrays, for a margin
+of 200 mV at 160 ohm. The paper's threshold of 1.54 V at ss and 100 C lies
+above our 160 ohm plateau on either netlist, which is the failing case of R13
+in our own numbers. We could not find the conditions behind the
+architecture's table. The start-up circuit is not built yet, so the case
+stays open on signoff/pending.
 
 Third round
 -----------
