@@ -98,7 +98,9 @@ under p+ implant), ntap (tap under n+ implant) and nwell.
    otherwise close a loop around every device.
 4. The net, probed on the ring itself, must carry the label of the table.
 
-A cut of one grid step across the top of the n-well ring of N1 prints::
+A cut of one grid step across the top of the n-well ring of N1 prints the
+lines below. They are from ``make check-guard`` in a clean clone of commit
+1334f1c with tests/faults/guard_ring_n1_gap.patch applied, on 2026-12-22::
 
     N1: 22 of 22 fingers found in avd_n1
     N1 p+ ring: ptap closed, on VSS
