@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizer counts.tcl]
+source [file join $root sizer writers.tcl]
 
 set folder [file join $root build tests guard_ring]
 file delete -force $folder
@@ -12,9 +13,11 @@ proc case {name} {
     return [file join $::root tests cases $name]
 }
 
-# counts of three fingers a switch, written by the sizing tool's own step
+# counts of three fingers a switch, written by the sizing tool's own writer
 set counts [file join $folder avd.counts]
-exec tclsh [file join $root sizer make_counts.tcl] [case guard_ring.spec] $counts
+set channel [open $counts w]
+puts $channel [writers::counts_text [counts::read [case guard_ring.counts]] guard_ring.counts]
+close $channel
 
 # builds the layouts of one case once, and returns their GDS files
 proc layouts {name} {

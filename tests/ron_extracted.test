@@ -10,7 +10,7 @@ test ron-extracted {extracted Ron of N1 and P1 within 15% of the hand value at s
     file delete -force $folder
     file mkdir $folder
 } -body {
-    set counts [counts::read [file join $root build avd.counts]]
+    set counts [counts::read [file join $root build sizer avd.counts]]
     set extracted [ronhand::read_report [file join $root build signoff avd report.json]]
 
     # kit at the worst corner

@@ -117,7 +117,7 @@ test compare-double {both switches at twice the hand value} -body {
 } -returnCodes error -errorCode {RONHAND OUTSIDE {N1 P1}} -match glob -result {Ron hand check failed for N1 and P1*}
 
 test compare-swapped {N and P values swapped, with the real counts} -setup {
-    set counts [counts::read [file join $root spec first_cut.counts]]
+    set counts [counts::read [file join $root tests cases counts_good.counts]]
 } -body {
     ronhand::compare $counts $fixture_per_micron [ronhand::read_report [fixture swapped]]
 } -returnCodes error -errorCode {RONHAND OUTSIDE {N1 P1}} -match glob -result {Ron hand check failed for N1 and P1*}

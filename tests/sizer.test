@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizer spec.tcl]
 source [file join $root sizer counts.tcl]
 source [file join $root sizer writers.tcl]
+source [file join $root sizer dictfile.tcl]
 
 proc case {name} {
     return [file join $::root tests cases $name]
@@ -68,18 +69,6 @@ test spec-4 {a limits file without corners fails} -body {
     spec::limits_corners [case counts_good.counts]
 } -returnCodes error -match glob -result {*no corner}
 
-# counts step of make
-test make-counts-1 {the counts follow the hand-set file} -setup {
-    set output [file join $::root build tests counts ok.counts]
-} -body {
-    lassign [run_tool make_counts.tcl [case spec_good.spec] $output] code
-    list $code [dict get [counts::read $output] n1_fingers]
-} -result {0 22}
-test make-counts-2 {a counts file of another finger width than the spec fails} -body {
-    lassign [run_tool make_counts.tcl [case spec_wide.spec] [file join $::root build tests counts wide.counts]] code output
-    list $code [string match *60* $output]
-} -result {1 1}
-
 # array netlists
 test writers-1 {one kit device per finger, in the port order of the layout} -body {
     set text [writers::array_subckt n avd_n1 [counts::read [case counts_good.counts]]]
@@ -94,8 +83,43 @@ test writers-2 {P1 sits in its own well} -body {
 test writers-3 {no multiplier on any instance} -body {
     regexp -nocase {\mm\s*=} [writers::array_subckt p avd_p1 [counts::read [case counts_good.counts]]]
 } -result 0
-test writers-4 {the writer fails on a garbled counts file} -body {
-    lindex [run_tool write_arrays.tcl [case counts_garbled.counts] [file join $::root build tests netlist]] 0
-} -result 1
+# writers from a sizing
+proc write_outputs {sizing name} {
+    set folder [file join $::root build tests writers $name]
+    file delete -force $folder
+    set status [catch {exec tclsh [file join $::root sizer write_outputs.tcl] $sizing \
+        [file join $folder sizer] [file join $folder netlist] 2>@1} message]
+    regsub {\n?child process exited abnormally$} $message "" message
+    return [list $status [llength [glob -nocomplain -directory $folder * */*]] $message]
+}
+proc folder_file {name args} {
+    return [file join $::root build tests writers $name {*}$args]
+}
 
+test writers-4 {a sizing writes counts, start points, report and both netlists} -body {
+    lassign [write_outputs [case sizing_small.sizing] small] status count
+    set counts [counts::expected [folder_file small sizer avd.counts]]
+    set netlist [split [read [set channel [open [folder_file small netlist avd_p1.spice]]]][close $channel] \n]
+    list $status $count [dict get $counts N1 fingers] [dict get $counts P1 fingers] \
+        [llength [lsearch -all $netlist XM*]]
+} -result {0 7 42 45 45}
+test writers-5 {the start points keep every row of the sizing} -body {
+    lrange [dict get [dictfile::read [folder_file small sizer avd.start]] rows] 0 end
+} -result {{load_500 tt 42 45 3.590607 1.858229} {load_160 tt 42 45 3.276576 1.757423}}
+test writers-6 {the report marks inputs and names the run behind each checked figure} -body {
+    set report [read [set channel [open [folder_file small sizer avd_report.md]]]][close $channel]
+    list [regexp {\| control_ua \| uA \| 250 \| input, not a prediction \|} $report] \
+        [regexp {\| ron_n1_ohm \| ohm \| 1\.024 \| ron testbench on the netlist} $report] \
+        [regexp {\| dv_p1_v \| V \| 0\.265 \| power-path testbench at tt and ss_hot \|} $report] \
+        [regexp {## Predictions at 160 ohm} $report]
+} -result {1 1 1 1}
+test writers-7 {a gate longer than the drawn finger writes nothing} -body {
+    write_outputs [case sizing_long_gate.sizing] long
+} -match glob -result {1 0 {writers failed: *gate length 1.0 um, but the finger cell is drawn at 0.5 um}}
+test writers-8 {a sizing without predictions writes nothing} -body {
+    write_outputs [case sizing_no_loads.sizing] no_loads
+} -match glob -result {1 0 {writers failed: *no loads}}
+test writers-9 {a garbled sizing writes nothing} -body {
+    write_outputs [case counts_garbled.counts] garbled
+} -match glob -result {1 0 {writers failed: *not a Tcl dict}}
 cleanupTests
