@@ -1,4 +1,5 @@
 * Ron of the N1 and P1 pass-switch arrays, DC, |Vgs| = 3.4 V and 50 mV across each switch
+.option num_threads=1
 
 * N1 from VD to VSS, gate at 3.4 V, n-well ring on 3.4 V
 Vgn gn 0 3.4
