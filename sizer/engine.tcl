@@ -204,6 +204,7 @@ proc engine::window {params} {
     dict set result t_close $t_close
     dict set result t_trip $t_trip
     dict set result t_open $t_open
+    dict set result x_open $x_open
     dict set result slope $slope
     return $result
 }
@@ -328,8 +329,13 @@ proc engine::devices {design corner_tables vout} {
         set width [expr {[dict get $fingers $switch] * $finger_width_um}]
         set ron_w [tables::lookup $table triode ron_w $gate_length_um $vout $ron_vds_v]
         dict set result ron_$switch [expr {$ron_w / $width}]
-        set charge [tables::integrate $table triode cgg_per_w $gate_length_um 0.0 $vout $ron_vds_v]
-        set gate_charge [expr {$gate_charge + $width * $charge}]
+        set charge [expr {$width * [tables::integrate $table triode cgg_per_w $gate_length_um 0.0 $vout $ron_vds_v]}]
+        dict set result gate_charge_$switch $charge
+        set gate_charge [expr {$gate_charge + $charge}]
+
+        # gate to drain of the open switch: half the gate capacitance at zero gate drive
+        set c_off [tables::lookup $table triode cgg_per_w $gate_length_um 0.0 $ron_vds_v]
+        dict set result c_off_$switch [expr {0.5 * $width * $c_off}]
     }
     dict set result gate_charge [expr {$gate_charge * (1.0 + 1.0 / ($taper - 1.0))}]
     dict set result drive_a [expr {[dict get $result gate_charge] * $frequency}]
@@ -357,6 +363,7 @@ proc engine::design {spec fingers} {
         drive_v [dict get $spec drive_v] \
         taper [dict get $spec driver_taper] \
         control_a [expr {[dict get $spec control_ua] * 1e-6}] \
+        gate_edge [expr {[dict get $spec gate_edge_ns] * 1e-9}] \
         switches $switches]
 }
 
@@ -387,8 +394,11 @@ proc engine::corner {design corner_tables r_load {detail 1}} {
         sink_ua [expr {1e6 * ([dict get $devices control_a] + [dict get $devices drive_a])}] \
         load_charge_nc [expr {1e9 * [dict get $state charge]}]]
 
-    foreach switch {n1 p1} device {nfet_g5v0d10v5 pfet_g5v0d10v5} {
+    foreach switch {n1 p1} device {nfet_g5v0d10v5 pfet_g5v0d10v5} other {p1 n1} {
         set window [dict get $state $switch]
+        set swing [expr {$vout + [dict get $state $other peak_x] + [dict get $window x_open]}]
+        set gross [gross_charges $window [dict get $devices gate_charge_$switch] \
+            [dict get $devices c_off_$switch] $swing [dict get $devices ron_$switch] [dict get $design gate_edge]]
         set params [dict get $state ${switch}_params]
         set width [expr {[dict get $design fingers $switch] * [dict get $design finger_width_um]}]
         set ron_w [tables::lookup [dict get $corner_tables $device] triode ron_w \
@@ -396,7 +406,10 @@ proc engine::corner {design corner_tables r_load {detail 1}} {
         dict set figures ron_${switch}_ohm [expr {$ron_w / $width}]
         dict set figures ron_${switch}_conduct_ohm [dict get $devices ron_$switch]
         dict set figures dv_${switch}_v [dict get $window peak_x]
-        dict set figures ${switch}_reverse_pct [expr {100.0 * [dict get $window q_rev] / [dict get $window q_fwd]}]
+        dict set figures ${switch}_reverse_pct [expr {100.0 * [dict get $gross back] / [dict get $gross forward]}]
+        dict set figures ${switch}_reverse_conduct_pct [expr {100.0 * [dict get $window q_rev] / [dict get $window q_fwd]}]
+        dict set figures ${switch}_edge_pc [expr {1e12 * [dict get $gross edge]}]
+        dict set figures ${switch}_displacement_pc [expr {1e12 * [dict get $gross displacement]}]
         dict set figures ${switch}_window_ns [expr {1e9 * ([dict get $window t_open] - [dict get $window t_close])}]
         dict set figures ${switch}_trip_at_peak [dict get $window at_peak]
         if {$detail} {
@@ -408,6 +421,29 @@ proc engine::corner {design corner_tables r_load {detail 1}} {
         dict set figures ${switch}_mean_ma [expr {1e3 * [dict get $window q_net] * $frequency}]
     }
     return $figures
+}
+
+# Forward and back charges of a switch as its pin current shows them, whose
+# positive and negative parts the load testbenches integrate. Besides the
+# conduction of the window, half the gate charge enters the channel through
+# the drain at the closing and leaves at the opening. Over the opening edge
+# the gate charge leaves at a steady rate while the conduction current falls
+# from x_open / Ron to zero, and the current runs backwards once the first
+# outruns the second. While the switch is open, VD swings across its
+# gate-to-drain capacitance, backwards and then forwards by the same charge.
+proc engine::gross_charges {window gate_charge c_off swing ron edge} {
+    set rate [expr {0.5 * $gate_charge / $edge}]
+    set current [expr {max(0.0, [dict get $window x_open] / $ron)}]
+    if {$rate >= $current} {
+        set edge_back [expr {$edge * ($rate - 0.5 * $current)}]
+    } else {
+        set edge_back [expr {$edge * $rate * $rate / (2.0 * $current)}]
+    }
+    set displacement [expr {$c_off * max(0.0, $swing)}]
+    return [dict create \
+        forward [expr {[dict get $window q_fwd] + 0.5 * $gate_charge + $displacement}] \
+        back [expr {[dict get $window q_rev] + $edge_back + $displacement}] \
+        edge $edge_back displacement $displacement]
 }
 
 # opening less the instant at which the closed excess crosses zero: positive

@@ -73,7 +73,7 @@ foreach key {kit finger_width_um gate_length_um} {
 puts $channel [list n1_fingers [dict get $fingers n1]]
 puts $channel [list p1_fingers [dict get $fingers p1]]
 set inputs {}
-foreach key {vin_peak_v fin_hz c_in_f drive_v trip_on_v trip_off_v delay_on_ns delay_off_ns control_ua driver_taper reverse_target_pct ron_limit_ohm} {
+foreach key {vin_peak_v fin_hz c_in_f drive_v trip_on_v trip_off_v delay_on_ns delay_off_ns control_ua driver_taper gate_edge_ns reverse_target_pct ron_limit_ohm} {
     dict set inputs $key [dict get $spec $key]
 }
 dict set inputs c_load_f [dict get $spec c_load_f load]

@@ -5,9 +5,9 @@ source [file join [file dirname [info script]] dictfile.tcl]
 namespace eval spec {
     variable required {kit vin_peak_v fin_hz load_ohm c_in_f c_load_f finger_width_um
         gate_length_um drive_v corners trip_on_v trip_off_v delay_on_ns delay_off_ns
-        control_ua driver_taper reverse_target_pct ron_limit_ohm fingers_max sweeps}
+        control_ua driver_taper gate_edge_ns reverse_target_pct ron_limit_ohm fingers_max sweeps}
     variable positive {vin_peak_v fin_hz c_in_f finger_width_um gate_length_um drive_v
-        control_ua reverse_target_pct}
+        control_ua gate_edge_ns reverse_target_pct}
     variable per_switch {trip_on_v trip_off_v delay_on_ns delay_off_ns ron_limit_ohm fingers_max}
 
     # kits the tool knows, each with its combined model library under PDK_ROOT

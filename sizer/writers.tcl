@@ -84,6 +84,12 @@ namespace eval writers {
         dv_p1_v         V    %.3f {power-path testbench at tt and ss_hot}
         n1_reverse_pct  %    %.2f {power-path testbench at tt and ss_hot; load_500 when built}
         p1_reverse_pct  %    %.2f {power-path testbench at tt and ss_hot; load_500 when built}
+        n1_reverse_conduct_pct % %.2f {not measured}
+        p1_reverse_conduct_pct % %.2f {not measured}
+        n1_edge_pc      pC   %.2f {not measured}
+        p1_edge_pc      pC   %.2f {not measured}
+        n1_displacement_pc pC %.2f {not measured}
+        p1_displacement_pc pC %.2f {not measured}
         n1_late_ns      ns   %.2f {not measured}
         p1_late_ns      ns   %.2f {not measured}
         n1_trip_at_peak -    %d   {not measured}
@@ -132,7 +138,7 @@ proc writers::report {sizing source} {
     lappend lines "## Inputs" "" \
         "These come from the spec and are not predictions. The comparators and drivers are not designed yet, so their trip points, delays and VDDA current are design targets." "" \
         "| Input | Value |" "|---|---|"
-    foreach key {vin_peak_v fin_hz c_in_f c_load_f drive_v trip_on_v trip_off_v delay_on_ns delay_off_ns control_ua driver_taper reverse_target_pct ron_limit_ohm} {
+    foreach key {vin_peak_v fin_hz c_in_f c_load_f drive_v trip_on_v trip_off_v delay_on_ns delay_off_ns control_ua driver_taper gate_edge_ns reverse_target_pct ron_limit_ohm} {
         lappend lines "| $key | [dict get $inputs $key] |"
     }
     lappend lines ""
@@ -158,6 +164,7 @@ proc writers::report {sizing source} {
         lappend lines ""
     }
 
+    lappend lines "The reverse charge is the negative part of the switch's pin current over a cycle, as a share of the positive part, which is how the load testbenches measure it. Besides reverse conduction (reverse_conduct_pct) it holds the gate charge that leaves through the drain while the gate opens (edge_pc), for a gate that swings in gate_edge_ns, and the charge that VD swings across the open switch's gate-to-drain capacitance (displacement_pc), which comes back forward later in the cycle." ""
     lappend lines "A trip at the peak (1) means the excess never reached the early-turn-off trip point after the closing, so the switch opened a delay after the peak. The step ratio is the largest change of the charge per cycle between offsets 2 mV apart, over 10 mV either way of the steady offset, divided by the mean change. A smooth charge gives about 1, and a step, which would leave no steady drop nearby, gives many times that." ""
     lappend lines "## Start points" "" \
         "build/sizer/avd.start holds VOUT and the C_IN voltage at a rising zero crossing of VIN for load_500 and load_160, at every corner and every width of both sweeps ([llength [dict get $sizing start]] rows)." "" \

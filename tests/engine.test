@@ -188,6 +188,33 @@ test peak-2 {a drop over the trip point opens a delay after its falling crossing
     dict get $window at_peak
 } -result 0
 
+# charges at the pins: window of 600 pC forward and 2 pC reverse, 1 ohm
+proc gross {x_open gate_charge edge {swing 3.8}} {
+    set window [dict create q_fwd 600e-12 q_rev 2e-12 x_open $x_open]
+    set result [engine::gross_charges $window $gate_charge 1e-12 $swing 1.0 $edge]
+    lmap key {forward back edge displacement} {format %.4g [expr {1e12 * [dict get $result $key]}]}
+}
+test gross-1 {a fast edge: 120 mA of gate charge against 100 mA of conduction, by hand} -body {
+    gross 0.1 12e-12 50e-12
+} -result {609.8 9.3 3.5 3.8}
+test gross-2 {a slow edge: 12 mA against 100 mA, edge t r^2 / 2I by hand} -body {
+    lindex [gross 0.1 12e-12 0.5e-9] 2
+} -result 0.36
+test gross-3 {both branches meet where the two currents are equal} -body {
+    set above [lindex [gross 0.0999 10e-12 50e-12] 2]
+    set below [lindex [gross 0.1001 10e-12 50e-12] 2]
+    list [expr {abs($above / 2.5 - 1) < 1e-3}] [expr {abs($below / 2.5 - 1) < 1e-3}]
+} -result {1 1}
+test gross-4 {twice the gate charge leaves the fast edge of gross-1} -body {
+    lindex [gross 0.1 24e-12 50e-12] 2
+} -result 9.5
+test gross-5 {a switch already reversed at its opening returns half its gate charge} -body {
+    lindex [gross -0.05 12e-12 50e-12] 2
+} -result 6
+test gross-6 {no displacement for a swing under zero} -body {
+    lindex [gross 0.1 12e-12 50e-12 -0.2] 3
+} -result 0
+
 # worst, least and greatest picks, in both orders
 test pick-1 {least, smallest last} -body {
     engine::least {tt 84.1 ss_hot 80.2 ff_cold 83.0 ss_cold 79.5}
