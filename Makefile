@@ -1,26 +1,40 @@
-# Active voltage doubler: netlists, counts and layouts from the spec, then the tests and sign-off
+# Active voltage doubler: tables, sizing, netlists, counts and layouts from the spec, then the tests and sign-off
 
 SPEC ?= spec/avd.spec
+JOBS ?= $(shell nproc)
 ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT must name the folder that holds sky130A)
 endif
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PDK_ROOT
 
-COUNTS = build/avd.counts
+TABLES = build/tables.stamp
+SIZING = build/sizer/avd.sizing
+COUNTS = build/sizer/avd.counts
+OUTPUTS = $(COUNTS) build/sizer/avd.start build/sizer/avd_report.md
 NETLISTS = build/netlist/avd_n1.spice build/netlist/avd_p1.spice
 LAYOUTS = build/mag/avd_n1.mag build/mag/avd_p1.mag build/mag/avd_nfinger.mag build/mag/avd_pfinger.mag
 GDS = build/gds/avd_n1.gds build/gds/avd_p1.gds
+RON_SCHEMATIC = build/sizer/ron_schematic.dict
+POWER_PATH = build/sizer/power_path.dict
 
-.PHONY: all test unit signoff check-guard clean
+.PHONY: all tables test unit signoff check-guard predictions clean
 
-all: $(COUNTS) $(NETLISTS) $(LAYOUTS) $(GDS)
+all: $(TABLES) $(SIZING) $(OUTPUTS) $(NETLISTS) $(LAYOUTS) $(GDS)
 
-$(COUNTS): $(SPEC) spec/first_cut.counts sizer/make_counts.tcl sizer/spec.tcl sizer/counts.tcl sizer/dictfile.tcl
-	tclsh sizer/make_counts.tcl $(SPEC) $@
+tables: $(TABLES)
 
-$(NETLISTS) &: $(COUNTS) sizer/write_arrays.tcl sizer/writers.tcl
-	tclsh sizer/write_arrays.tcl $(COUNTS) build/netlist
+# the stamp goes first, so that a failed run, which leaves no tables, runs again
+$(TABLES): $(SPEC) sizer/make_tables.tcl sizer/tables.tcl sizer/spec.tcl sizer/dictfile.tcl
+	rm -f $@
+	tclsh sizer/make_tables.tcl $(SPEC) build/tables $(JOBS)
+	touch $@
+
+$(SIZING): $(TABLES) $(SPEC) sizer/make_sizing.tcl sizer/engine.tcl sizer/tables.tcl sizer/spec.tcl
+	tclsh sizer/make_sizing.tcl $(SPEC) build/tables $@
+
+$(OUTPUTS) $(NETLISTS) &: $(SIZING) sizer/write_outputs.tcl sizer/writers.tcl sizer/counts.tcl
+	tclsh sizer/write_outputs.tcl $(SIZING) build/sizer build/netlist
 
 # emptied first so that no stale cell is left behind
 $(LAYOUTS) $(GDS) &: $(COUNTS) mag/avd_finger.tcl layout/avd_arrays.tcl layout/make_arrays.tcl
@@ -38,7 +52,18 @@ unit:
 signoff: all
 	signoff run signoff/avd.toml
 
-test: all unit check-guard signoff
+# each predicted figure against its own run; the extracted Ron comes from sign-off
+$(RON_SCHEMATIC): $(SIZING) $(NETLISTS) bench/ron.sp signoff/avd.toml sizer/measure_ron.tcl
+	tclsh sizer/measure_ron.tcl $(SIZING) $@
+
+$(POWER_PATH): $(SIZING) bench/power_path.sp sizer/power_path.tcl
+	tclsh sizer/power_path.tcl $(SIZING) $@ tt ss_hot
+
+predictions: signoff $(RON_SCHEMATIC) $(POWER_PATH)
+	tclsh sizer/check_predictions.tcl -misses signoff/pending $(SIZING) $(RON_SCHEMATIC) build/signoff/avd/report.json \
+		$(POWER_PATH) build/sizer/avd_check.md
+
+test: all unit check-guard signoff predictions
 	tclsh tests/all.tcl -file ron_extracted.test
 
 clean:
