@@ -28,9 +28,12 @@ section of the architecture that now carries each fix is given in parentheses.
      - The early-turn-off branch engages only while its switch is on. The
        engine models conduction edge by edge with the designed offsets and the
        predicted delays (Comparators, Budgets).
-     - Not built yet. The sizing engine's tcltest suite will test the engine at
-       zero offset and delay against the closed form and at the worked 3 ns
-       case. The load_500 testbench will compare VOUT and PCE at ss_hot.
+     - tests/engine.test holds the engine to the closed form at zero offset
+       and delay within 1%, and to the worked 3 ns case computed by hand in
+       the test, and a factor of 2 in Ron or charge fails both. The
+       power-path testbench compares the engine's drops and VOUT at tt and
+       ss_hot (design note Sizing tool). The load_500 testbench, not built
+       yet, will compare VOUT and PCE with the comparators in place.
    * - R2
      - high
      - The calibration comparator was allowed a quarter period (18 ns), but the
@@ -58,10 +61,11 @@ section of the architecture that now carries each fix is given in parentheses.
        charge imbalances of C_IN and C_L. balance_pct (1%) and drift_pct (2%)
        are printed on every run and held by rows of ours rather than turned
        into failed measures (Power path, Netlists and testbenches).
-     - Not built yet. The load_500 testbench will bring a tcltest of its Newton
-       solver on a linear two-capacitor case and a case started 60 mV off along
-       the transfer mode, which must fail balance_pct without the rounds. One
-       long run at tt outside CI must be matched by the short bench within 10%.
+     - The sizing tool writes the start points (build/sizer/avd.start, 170
+       rows). The power-path testbench of the tool solves its own periodic
+       state by Newton rounds on the same two charges, with tcltest cases on
+       a linear two-capacitor map. The load_500 testbench and its case
+       started 60 mV off are not built yet.
    * - R4
      - high
      - The reverse budget (2% for 1 ns late) was worked for P1 at 5 ohm. The
@@ -72,9 +76,12 @@ section of the architecture that now carries each fix is given in parentheses.
        constrains the widths to keep each at 3% or less. The late residual of
        N1 at its lowest-Ron corner is 0.75 ns or less (Budgets, The sizing
        tool).
-     - Not built yet. The load_500 testbench will bring reverse_n1 at ss_cold
-       and ff_cold and reverse_n1_mc, and the prediction check will hold the
-       predicted reverse charge within 1.5 points.
+     - The engine predicts the reverse charge per switch and corner and
+       bounds it at 3%, with tcltest cases just over the bound at the first
+       and the last corner. The prediction check holds it within 1.5 points
+       of the power-path testbench at tt and ss_hot. The load_500 testbench,
+       with reverse_n1 at ss_cold and ff_cold and reverse_n1_mc, is not
+       built yet.
    * - R5
      - medium
      - The reference input of CMP_P drew its bias from VOUT. control_ua missed
@@ -110,9 +117,11 @@ section of the architecture that now carries each fix is given in parentheses.
        ratio within 10%, with near-equal edges listed as a miss. A second sweep
        in factors of two must find its best PCE at the chosen width (The sizing
        tool).
-     - Not built yet. The prediction check's tcltest suite will plant patches
-       (P_Tr,sw doubled, edges swapped, engine width halved), and each of them
-       must fail.
+     - In part. The prediction check's tcltest cases put a factor of 2 and
+       N1 and P1 swapped through the Ron and power-path comparisons, and each
+       fails. The comparisons of drive_ua, control_ua and the delay edges
+       wait on the comparators and the load testbenches, and the sweep in
+       factors of two waits on load_500 (unbuilt:sizer:width_sweep).
    * - R8
      - high
      - t90 was judged against the bench's end value, and a doubler stuck in
@@ -340,8 +349,10 @@ architecture in one pass, by reading only. Five faults could be shown.
      - The engine reports peak, rms and mean switch currents, and the straps
        and vias are sized for 160 ohm at the lowest-Ron corner under the
        kit's rules, with the hand calculation in the layout note.
-     - Not built yet. It comes with the sizing engine and the layout of the
-       whole block.
+     - The engine reports peak, rms and mean currents of each switch at
+       every corner and load. They come out higher than planned (see the
+       findings of the sizing tool below). The straps of the whole block are
+       not sized yet.
    * - R19
      - medium
      - Rows of ours held the pulse count at 160 ohm, but load_160 printed
@@ -349,3 +360,136 @@ architecture in one pass, by reading only. Five faults could be shown.
        missing figure.
      - load_160 prints n1_pulses, p1_pulses and offwindow_ua.
      - Not built yet. It comes with the load_160 bench.
+
+Fourth round
+------------
+
+The architecture says that a switch opens at the early-turn-off trip point
+plus the turn-off delay, but not on which side of the trip the excess must
+be. Read as a level, a switch whose drop stays under the trip point (every
+N1 pulse at 500 ohm) would open as soon as it closed. The sizing engine
+therefore uses an edge rule, R20: the trip acts on the falling excess, and a
+switch that closes under its trip point trips at the peak of its excess.
+That change was read against the architecture alone, in one pass that worked
+concrete cases through it, and it reproduced the hand-worked case of R1
+(drops of 240.3 and 322.6 mV). Six faults could be shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - E1
+     - high
+     - A comparator that waits for the peak by engaging its early-turn-off
+       branch from a delayed copy of its gate, or by ramping the offset in,
+       brings the chop back at tt and ff_cold, where the switch closes under
+       its trip point and the branch opens it before the peak.
+     - The early-turn-off branch is enabled by the phase of VIN near the
+       peak, which must land within -0.5 to +0.7 ns of it.
+     - Not built yet. It comes with CMP_N, CMP_P and their delay testbench.
+   * - E2
+     - medium
+     - At the flat top of the excess the turn-off delay is longer than on a
+       linear ramp, so a delay measured on a ramp of 93 mV/ns understates
+       the turn-off delay that the engine needs.
+     - The delay testbench drives the turn-off edge with a segment of the
+       sine near its peak.
+     - Not built yet. It comes with the delay testbench.
+   * - E3
+     - medium
+     - A detector of the peak of VD inside the comparator costs current and
+       area that the budget does not hold.
+     - The enable of E1 is taken from the calibration comparator's phase of
+       VIN, which exists already.
+     - Not built yet. It comes with the comparators.
+   * - E4
+     - low
+     - With the edge rule the pulses end a delay after the peak at 500 ohm as
+       well, so the latch of R12 is needed at 500 ohm and not only at light
+       load, and the report did not say which trip ended a pulse.
+     - The engine reports n1_trip_at_peak and p1_trip_at_peak at every
+       corner and load.
+     - The sizing report (build/sizer/avd_report.md). The latch comes with
+       the drivers.
+   * - E5
+     - low
+     - A testbench that finds the peak of the excess from its raw derivative
+       sees a false peak where the gate edge couples into VD at the closing.
+     - The power-path testbench takes the sign of the excess's derivative
+       and ignores it until 50 ps after the end of the closing edge. A
+       hysteresis of 2 mV would trip about 0.5 ns late, because the excess
+       bends by only about 15 mV/ns^2 near its peak.
+     - bench/power_path.sp and the rule cases of tests/power_path.test.
+   * - E6
+     - low
+     - Near V_on the comparators are slower than the 3 ns that the engine
+       takes, so the edge rule's timing does not hold during the hand-over.
+     - The engine's delays are those of steady operation, and the hand-over
+       is judged by the start-up testbenches.
+     - Not built yet. It comes with the start-up testbenches.
+
+Findings of the sizing tool
+---------------------------
+
+Building the tool and its second simulations brought four more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - S1
+     - high
+     - The gate capacitance of the budget (1.07 fF/um for N, 1.17 for P) and
+       the first tables are BSIM4's intrinsic cgg, which ngspice reports
+       without the overlaps. With them the kit gives 1.71 and 1.61 fF/um at
+       5 V, and the gate charge from 0 to 3.4 V is 1.67 (N) and 1.48 (P)
+       times the intrinsic one. On the low figure the engine chose 56 and
+       87 fingers.
+     - The tables add cgso, cgdo and cgbo to cgg. The engine now chooses 42
+       and 45 fingers, and its least PCE is 82.1% at ss_hot.
+     - tests/tables.test compares the gate charge of one finger with a
+       transient within 5% (the two agree within 0.01%), and Cgg at 5 V with
+       a hand value from the model card.
+   * - S2
+     - medium
+     - The wiring of each finger adds about 4.5 ohm in parallel and the
+       straps about 0.07 ohm, fitted from the extracted arrays of 22 and 56
+       fingers. At 56 fingers the extracted N1 was 15.05% over the engine's
+       Ron and failed the agreement of 15%.
+     - The engine keeps 15% of each Ron limit for the wiring. At 42 fingers
+       the extracted N1 is 12.9% over the engine.
+     - The prediction check against the extracted arrays and
+       tests/ron_extracted.test, in every CI run.
+   * - S3
+     - medium
+     - At 160 ohm N1 peaks at 207 to 283 mA and carries 60 to 74 mA rms,
+       above the 200 mA and 65 mA rms of R18.
+     - The straps and vias of the whole block must be sized for 283 mA peak
+       and 74 mA rms.
+     - Not built yet. It comes with the layout of the whole block.
+   * - S4
+     - high
+     - The reverse rows integrate the negative part of each switch's pin
+       current, which holds the gate charge that leaves through the drain
+       as the gate opens and the charge that VD swings across the open
+       switch's gate-to-drain capacitance, besides reverse conduction. The
+       engine counted conduction alone. With gate edges of 50 ps the
+       power-path testbench read 1.5 to 2.3% at 500 ohm where the engine
+       said 0, which spends most of the 2 points that the budget keeps for
+       mismatch and measurement.
+     - The engine predicts the same sum, with the full swing time of the
+       gate as a design input (gate_edge_ns, 0.5 ns), and bounds it at 3%.
+       At light load it reaches 9.2% for N1, where no row limits it.
+     - The prediction check against the power-path testbench at tt and
+       ss_hot (within 1.5 points), and the gross_charges cases of
+       tests/engine.test, worked by hand.

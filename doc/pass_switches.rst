@@ -3,21 +3,25 @@ Pass switches N1 and P1
 
 N1 connects the switch node VD to VSS and P1 connects VD to VOUT. Each is an
 array of identical fingers, one nfet_g5v0d10v5 or pfet_g5v0d10v5 of
-L = 0.5 um and W = 50 um per finger, tiled side by side. The counts come from
-the hand-set first cut in spec/first_cut.counts until the sizing tool writes
-them: 22 fingers for N1 and 38 for P1.
+L = 0.5 um and W = 50 um per finger, tiled side by side. The sizing tool
+chooses the counts and writes them to build/sizer/avd.counts, from which the
+layout scripts tile the arrays: 42 fingers for N1 and 45 for P1 (design note
+Sizing tool).
 
 Choice of the counts
 --------------------
 
-The counts were set from the kit's on-resistance per micron at the worst
-corner, ss at 100 C, with a gate drive of 3.4 V and 50 mV across one device. A single
-50 um device gives 2.80 kohm um for the N finger and 8.24 kohm um for the P
-finger, so 22 x 50 um gives 2.54 ohm and 38 x 50 um gives 4.34 ohm. The
-single-device run of tests/ron_extracted.test in the CI run named under
-Results gives the same figures (2.5411 ohm and 4.3377 ohm). That leaves about
-0.45 ohm and 0.65 ohm for the wiring under the specification's 3.0 ohm and
-5.0 ohm.
+The engine of the sizing tool picks the counts that give the highest least
+PCE over the corners at 500 ohm, with the reverse charge of each switch at or
+under 3% and each Ron at least 15% under its limit. At ss and 100 C with a
+gate drive of 3.4 V and 50 mV across one device, the kit gives 2.80 kohm um
+for the N finger and 8.24 kohm um for the P finger, so 42 x 50 um gives
+1.33 ohm and 45 x 50 um gives 3.66 ohm against the specification's 3.0 ohm
+and 5.0 ohm. N1 sits well under its limit, because at 500 ohm each extra
+finger saves more conduction loss than it costs in gate drive. Before the
+tool existed a hand-set first cut of 22 and 38 fingers set the Ron of each
+array just under its limit, and the wiring figures below were first taken
+on that drawing.
 
 Finger
 ------
@@ -164,31 +168,31 @@ column per side, and a signoff run on that drawing, which was never
 committed, gave 3.47 ohm for N1 at ss and 100 C. Vias are now
 drawn as separate patches of 0.6 um on a 1.2 um pitch, the fingers carry two
 contact columns, metal 2 is widened over the gate, and the port labels sit in
-the middle of their bands. With these changes N1 comes out at 2.82 ohm
-(see Results).
+the middle of their bands. With these changes the 22-finger N1 of the
+first cut came out at 2.82 ohm in the CI run of commit a673950.
 
 Results
 -------
 
 The figures below are from ``signoff run signoff/avd.toml`` inside
-``.ci/run`` on a clean clone of commit a673950, on 2026-12-22. Ron is
+``.ci/run`` on a clean clone of commit CIRUN, on 2026-12-22. Ron is
 measured by bench/ron.sp on the extracted netlists (parasitics = "rc").
 
 =======  =========  =========  =========  =========  =========  =======
 Array    tt         ss_hot     ss_cold    ff_hot     ff_cold    Limit
 =======  =========  =========  =========  =========  =========  =======
-N1       2.229      2.816      1.892      2.633      1.790      3.0
-P1       3.790      4.653      3.287      4.248      3.019      5.0
+N1       1.195      1.503      1.018      1.407      0.965      3.0
+P1       3.213      3.942      2.788      3.599      2.562      5.0
 =======  =========  =========  =========  =========  =========  =======
 
 All values are in ohm. DRC, LVS and extraction pass on both arrays.
 
-=======  ===========  ================  ======================
-Array    Area (um2)   Wiring cap (fF)   Extracted/hand, ss_hot
-=======  ===========  ================  ======================
-N1       6047         909               1.108
-P1       10456        2865              1.073
-=======  ===========  ================  ======================
+=======  ===========  ======================
+Array    Area (um2)   Extracted/hand, ss_hot
+=======  ===========  ======================
+N1       11008        1.129
+P1       12299        1.076
+=======  ===========  ======================
 
 The last column is the ratio that tests/ron_extracted.test checks against
 15%. Its hand value is the finger count times the finger width against the

@@ -2,22 +2,22 @@
 
 fulcrum-doubler is the wireless power front end of a neural-recording SoC on SKY130. A 13.56 MHz tank delivers about 2 V peak through an off-chip capacitor of 100 nF, and an active voltage doubler turns it into a supply near 3.4 V. Two pass switches carry the power: N1 from the switch node VD to VSS and P1 from VD to VOUT. Common-gate comparators turn each switch on near its peak, a calibration comparator sets their offsets, and a start-up circuit holds the doubler passive until its supply is high enough. Every device is an nfet_g5v0d10v5 or pfet_g5v0d10v5. The design follows the paper "A Low-Power High-Efficiency Inductive Link Power Supply for Neural Recording and Stimulation System-on-Chip" (section 2.1 for the doubler, section 3 and equation 2 for the efficiency).
 
-A sizing tool in Tcl will choose the switch widths from gm/ID and Ron tables. Until it exists, the pass-switch arrays are built from a hand-set first cut (spec/first_cut.counts): 22 N fingers and 38 P fingers, each 50 um wide with L = 0.5 um. Magic Tcl scripts paint the fingers, tile them into the arrays avd_n1 and avd_p1 with metal 3 and 4 straps and guard rings, and a Tcl writer produces the matching netlists. The arrays are signed off in DRC, LVS and extraction, and their on-resistance is measured on the extracted netlists at all five corners, as the design note "Pass switches N1 and P1" in doc/ describes. A layout check of ours, in KLayout Python, finds every finger of both switches in the built GDS and proves each of their four guard rings closed and on its net.
+A sizing tool in plain Tcl chooses the switch widths. It writes gm/ID and Ron tables of both devices from ngspice sweeps at every process corner and temperature, sizes N1 and P1 by equation 2 of the paper with an edge-by-edge model of each conduction window, and writes the netlists of both arrays, the finger counts for Magic, the start points of the load testbenches and a sizing report. It now chooses 42 N fingers and 45 P fingers, each 50 um wide with L = 0.5 um. Magic Tcl scripts paint the fingers and tile them into the arrays avd_n1 and avd_p1 with metal 3 and 4 straps and guard rings. The arrays are signed off in DRC, LVS and extraction, and their on-resistance is measured on the extracted netlists at all five corners. The prediction check compares the tool's Ron with the ron testbench on its netlist and on the extracted arrays, and its drops, output voltage and reverse charge with an ngspice testbench of the power path alone. The design notes "Sizing tool" and "Pass switches N1 and P1" in doc/ describe both. A layout check of ours, in KLayout Python, finds every finger of both switches in the built GDS and proves each of their four guard rings closed and on its net.
 
 ## Commands
 
 ```
-make         # counts, netlists, layouts and GDS from spec/avd.spec, into build/
-make test    # the tcltest suites, the guard ring check, then signoff run signoff/avd.toml on what make built
+make         # tables, sizing, netlists, counts, layouts and GDS from spec/avd.spec, into build/
+make test    # the tcltest suites, the guard ring check, signoff run signoff/avd.toml, then the prediction check
 ```
 
-`make SPEC=other.spec` builds from another spec file, and `make check-guard` runs the guard ring check alone. CI runs `.ci/run`, which installs what is missing, checks the tools and calls `make test`.
+`make SPEC=other.spec` builds from another spec file. `make tables` writes only the tables (build/tables, one ngspice run per deck, `JOBS` of them side by side, all cores by default), `make check-guard` runs the guard ring check alone, and `make predictions` runs sign-off, the ron and power-path testbenches and the prediction check, which writes build/sizer/avd_check.md. CI runs `.ci/run`, which installs what is missing, checks the tools and calls `make test`.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
-| ngspice | testbenches and the kit's Ron per micron |
+| ngspice | tables, testbenches and the kit's Ron per micron |
 | Magic | leaf cells, arrays, extraction |
 | Netgen | LVS, through signoff |
 | KLayout Python module, through `$PYTHON_EXE` | the guard ring check, which also needs tkinter there to read the counts file with the sizing tool's own Tcl |
@@ -29,15 +29,15 @@ The process kit is sky130A under `$PDK_ROOT`, which must be set, as must `$PYTHO
 
 ## Sign-off
 
-`signoff run signoff/avd.toml` checks the design against the limits in signoff/avd.limits.toml, which are copied unchanged from the project's lock. Items that are not built or not met yet stand on signoff/pending with their reasons, and CI prints that list. Only a run whose last line is SIGNOFF PASS is signed off. At present the verdict is SIGNOFF OPEN, because the doubler as a whole, its testbenches and most of its cells are still on signoff/pending.
+`signoff run signoff/avd.toml` checks the design against the limits in signoff/avd.limits.toml, which are copied unchanged from the project's lock. Items that are not built or not met yet stand on signoff/pending with their reasons, and CI prints that list. Only a run whose last line is SIGNOFF PASS is signed off. A test case of ours that fails stays in and stands on signoff/pending as a row miss:AREA:CASE with its reason. tests/all.tcl and the prediction check count such a case as a listed miss, and they fail when a listed case passes, so that its row goes. At present the verdict is SIGNOFF OPEN, because the doubler as a whole, its testbenches and most of its cells are still on signoff/pending.
 
 ## Folders
 
 | Folder | Contents |
 |---|---|
-| spec/ | spec files and the hand-set counts |
-| sizer/ | the sizing tool (so far counts, spec reader, netlist writer and the hand Ron calculation) |
-| bench/ | ngspice testbenches |
+| spec/ | the spec file of the doubler |
+| sizer/ | the sizing tool: table generator, engine, writers, the power-path driver and the prediction check |
+| bench/ | ngspice testbenches, among them the power path of the sizing tool |
 | mag/ | the finger cells, painted by a Magic Tcl script |
 | layout/ | Magic Tcl tiling scripts |
 | checks/ | the guard ring check |
