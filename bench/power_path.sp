@@ -104,14 +104,15 @@ Adrive_n1 n1_compare n1_gate drive_n1
 Aspent_n1 high ~n1_compare NULL n1_arm n1_spent n1_spent_n spent_n1
 .model spent_n1 d_dff(ic=1 clk_delay={stage} reset_delay={stage} rise_delay={stage} fall_delay={stage})
 
-* The falling input is ignored until blank (50 ps) after the closing
-* instant, 25 ps past the end of the gate edge. The edge couples into VD
+* The falling input is ignored until blank after the closing instant, the
+* middle of the gate edge, which the tool sets 25 ps past the end of the
+* edge. The edge couples into VD
 * through the gate capacitance and bends the slope while it lasts, which
 * reads as a peak when a switch closes less than about 0.1 ns before its
 * own. Hysteresis on the running maximum is not used, because near the peak
 * the excess bends at about 15 mV/ns^2 and 2 mV of it would trip 0.5 ns
 * late. The blanking moves a trip only when the peak lies inside it, and
-* then by 50 ps at most.
+* then by half an edge and 25 ps at most.
 .model blanking d_buffer(rise_delay={edge/2 + blank} fall_delay={stage})
 .model comparator_latch d_dff(ic=0 set_delay={stage} reset_delay={stage} rise_delay={stage} fall_delay={stage})
 

@@ -421,7 +421,7 @@ concrete cases through it, and it reproduced the hand-worked case of R1
      - A testbench that finds the peak of the excess from its raw derivative
        sees a false peak where the gate edge couples into VD at the closing.
      - The power-path testbench takes the sign of the excess's derivative
-       and ignores it until 50 ps after the end of the closing edge. A
+       and ignores it until 25 ps after the end of the closing edge. A
        hysteresis of 2 mV would trip about 0.5 ns late, because the excess
        bends by only about 15 mV/ns^2 near its peak.
      - bench/power_path.sp and the rule cases of tests/power_path.test.

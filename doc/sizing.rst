@@ -256,7 +256,7 @@ the middle of each edge falls exactly a delay after its trip.
 
 The falling excess is found from its derivative, the current of a 1 pF
 capacitor that follows it. The gate edge at the closing couples into VD and
-can show a false peak, so the derivative is ignored until 50 ps after the end
+can show a false peak, so the derivative is ignored until 25 ps after the end
 of the closing edge. That moves a trip only when the peak lies inside the
 blanking. sizer/power_path.tcl checks every printed closing and opening
 instant against the edge rule, from the waveform and not from the logic,

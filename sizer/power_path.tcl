@@ -21,7 +21,9 @@ namespace eval powerpath {
 
     # transient and measurement
     variable max_step_s 5e-12
-    variable blank_s 50e-12
+    # the falling excess is ignored until this long after the closing edge ends
+    variable blank_after_edge_s 25e-12
+    variable blanking 1
     variable measure_cycles 4
     # A trip point or a zero of the slope is seen at the first time point
     # past it, so up to one step late.
@@ -166,7 +168,8 @@ proc powerpath::library {kit} {
 proc powerpath::deck {settings state cycles} {
     variable bench
     variable max_step_s
-    variable blank_s
+    variable blank_after_edge_s
+    variable blanking
 
     lassign $state v_cin0 vout0
     set number {apply {{value} {format %.10g $value}}}
@@ -189,7 +192,7 @@ proc powerpath::deck {settings state cycles} {
         @CYCLES@ $cycles \
         @MAX_STEP@ [{*}$number $max_step_s] \
         @EDGE@ [{*}$number [expr {[dict get $settings gate_edge_ns] * 1e-9}]] \
-        @BLANK@ [{*}$number $blank_s]]
+        @BLANK@ [{*}$number [expr {$blanking ? 0.5e-9 * [dict get $settings gate_edge_ns] + $blank_after_edge_s : 0.0}]]]
     foreach switch {n1 p1} {
         set upper [string toupper $switch]
         lappend values \

@@ -434,19 +434,19 @@ test ngspice-2 {one cycle at the chosen widths, tt, opens both switches delay_of
 # the blanking it still trips at the peak, and without it the dent trips it
 # early.
 test ngspice-3 {an N1 closing about 80 ps before its peak trips at the peak only with the blanking} -setup {
-    set saved $powerpath::blank_s
+    set saved $powerpath::blanking
 } -body {
     set settings [powerpath::read_sizing [case power_path_design.sizing] tt]
     set n1 [dict get [lindex [one_cycle design $settings {1.8803 3.69267}] 0] n1]
     set delay [expr {round(([dict get $n1 peak] - [dict get $n1 trip_on] - 80e-12) * 1e11) / 100.0}]
     dict set settings delay_on_ns n1 $delay
     set blanked [powerpath::check_instants $settings [one_cycle near_peak $settings {1.8803 3.69267}]]
-    set powerpath::blank_s 0.0
+    set powerpath::blanking 0
     catch {powerpath::check_instants $settings [one_cycle near_peak_raw $settings {1.8803 3.69267}]} raw options
     list $delay [expr {abs($blanked) <= $powerpath::instant_tolerance_s}] [dict get $options -errorcode] \
         [regexp {^n1 opening instant in cycle 0 is -[4-9][0-9]\.[0-9] ps off the edge rule} $raw]
 } -cleanup {
-    set powerpath::blank_s $saved
+    set powerpath::blanking $saved
 } -result {3.99 1 {POWERPATH RULE} 1}
 
 cleanupTests
