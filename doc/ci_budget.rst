@@ -174,3 +174,28 @@ extracted, 0.2 ns, second run     ``... cycle_cost --corner tt``                
 Each run leaves its deck and log in
 build/signoff/avd.sim.cycle_cost/spec/cycle_cost/tt/ (tt_maxstep_0.05n for the
 short step) as run.sp and run.log, and the next run empties that folder.
+
+The cycle cost above was measured on the arrays of the first cut, 22 and 38
+fingers. The sizing tool now draws 42 and 45, which have more devices and a
+larger resistor network, and the cost has not been measured again on them.
+
+Stage times
+-----------
+
+``.ci/run`` on a clean clone of commit 1848a7e on 2026-12-22, on a machine
+with 8 cores, took 185 s for ``make test``. The steps print their own times.
+
+============================================  =========
+Step                                          Time
+============================================  =========
+tables, 30 decks, 8 at a time                 21.6 s
+sizing engine, 51 width pairs                 26 s
+tcltest suites (303 cases)                    58 s
+signoff: lvs, drc, pex, spec, faults          7, 17, 23, 24 and 8 s
+ron testbench on the netlist, five corners    about 1 s each
+power-path testbench, tt and ss_hot           19.1 and 9.0 s
+============================================  =========
+
+The table decks run side by side on all the cores that make is given, and
+the power-path runs three at a time. Neither has been timed on a machine of
+two cores.

@@ -175,7 +175,7 @@ Results
 -------
 
 The figures below are from ``signoff run signoff/avd.toml`` inside
-``.ci/run`` on a clean clone of commit CIRUN, on 2026-12-22. Ron is
+``.ci/run`` on a clean clone of commit 1848a7e, on 2026-12-22. Ron is
 measured by bench/ron.sp on the extracted netlists (parasitics = "rc").
 
 =======  =========  =========  =========  =========  =========  =======

@@ -153,7 +153,7 @@ Results
 -------
 
 The figures below are from ``make`` inside ``.ci/run`` on a clean clone of
-commit CIRUN on 2026-12-22, which wrote build/sizer/avd.sizing and
+commit 1848a7e on 2026-12-22, which wrote build/sizer/avd.sizing and
 avd_report.md. The engine
 chose 42 fingers for N1 (2100 um) and 45 for P1 (2250 um), with a least PCE of
 82.1% at ss_hot after 51 width pairs.
