@@ -133,17 +133,20 @@ opening edge      half the gate charge leaves through the drain at a
                   current falls from x / Ron to zero, and the difference
                   runs backwards once the first outruns the second
 displacement      VD swings across the gate-to-drain capacitance of the
-                  open switch, half of Cgg at zero gate drive, by VOUT
-                  and both drops
+                  open switch, half of Cgg at zero gate drive, by VOUT,
+                  the other switch's drop and its own excess at the
+                  opening
 ================  =====================================================
 
 The charge that enters at the closing and the displacement that returns
 later count as forward charge. Neither the edge charge nor the displacement
-loses energy, but both count against the reverse rows. With the ideal gate
-edges of 50 ps of the first power-path runs (56 and 87 fingers) the bench
-read 1.5 to 2.3% where the engine, counting conduction alone, said 0. Split
-by gate state, the bench's reverse charge of P1 at tt was 8.4 pC during the
-opening edge, 5.3 pC while open and nothing while closed. The engine's edge
+loses energy, but both count against the reverse rows. The first
+power-path runs, made on 2026-12-22 in a scratch clone before gate_edge_ns
+existed, used ideal gate edges of 50 ps at 56 and 87 fingers. There the
+bench read 1.5 to 2.3% where the engine, counting conduction alone, said 0.
+Split by gate state with scripts that are not in the repository, the bench's
+reverse charge of P1 at tt was 8.4 pC during the opening edge, 5.3 pC while
+open and nothing while closed. The engine's edge
 term gives 8.7 pC for that case, and its displacement term 7.9 pC, because
 half of Cgg at zero gate drive holds more than the drain overlap at the
 reverse bias of the open switch. The displacement term therefore errs high,
@@ -154,8 +157,7 @@ Results
 
 The figures below are from ``make`` inside ``.ci/run`` on a clean clone of
 commit 1848a7e on 2026-12-22, which wrote build/sizer/avd.sizing and
-avd_report.md. The engine
-chose 42 fingers for N1 (2100 um) and 45 for P1 (2250 um), with a least PCE of
+avd_report.md. The engine chose 42 fingers for N1 (2100 um) and 45 for P1 (2250 um), with a least PCE of
 82.1% at ss_hot after 51 width pairs.
 
 ==================  ======  ======  =======  ======  =======
