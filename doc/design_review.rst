@@ -493,3 +493,118 @@ Building the tool and its second simulations brought four more cases.
      - The prediction check against the power-path testbench at tt and
        ss_hot (within 1.5 points), and the gross_charges cases of
        tests/engine.test, worked by hand.
+
+Fifth round
+-----------
+
+S4, the summed reverse charge with the gate's swing time as a design input,
+was read against the architecture alone by a reviewer who saw only the
+architecture and the change. The reviewer worked the cases with hand
+calculations and with testbenches of its own: a single finger for the gate
+charge and the off-state gate-to-drain charge, and a doubler of 42 and 45
+fingers with ideal comparators that open at 20 mV of excess and gate sources
+referenced to ground. Seven faults could be shown. Their testbenches and
+numbers are the reviewer's, not runs of the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - V1
+     - high
+     - Read from the pins as the architecture asks (VD less VOUT for N1), the
+       reverse figure of N1 also collects the gate charge of P1 that its
+       driver dumps to VSS (11.4 to 11.7 pC), the overlap of P1 to VD (1.6 to
+       2 pC) and, extracted, the drain junction of N1 (3.1 pC). N1 then reads
+       3.4% on the schematic and 3.8 to 4.1% extracted against the engine's
+       0.84%, which fails the agreement of 1.5 points and leaves about
+       0.4 ns of late turn-off under the 5% rows.
+     - Integrate each switch's reverse charge from the pin currents over its
+       own window only, from the start of its closing edge to 1 ns after the
+       end of its opening edge, so that the engine need model only that
+       switch's conduction and edges.
+     - Open. The load testbenches are not built, and the architecture's
+       definition is not ours to change, so the case stands on
+       signoff/pending as miss:avd:reverse_pin_window.
+   * - V2
+     - medium
+     - By the VOUT pin, P1's back charge comes at its closing (1.1 to 2.3 pC)
+       and hardly at its opening, while the engine puts it at the opening.
+       Where x_open is 0 or less it books half of P1's gate charge as reverse
+       charge that the pins count as forward.
+     - Model the closing edge of P1 when its figure is read at the VOUT pin.
+     - Open, with V1. By the device current of the power-path testbench the
+       opening edge is the right one.
+   * - V3
+     - medium
+     - The edge model takes conduction down to a gate at 0 V, while it stops
+       near Vt, and it holds the excess still over the edge. It predicts 0.4
+       to 0.9 pC for N1 against 2.9 to 3.8 pC in the reviewer's testbench, and
+       falls with a slower edge where the charge grows.
+     - Model the conductance as proportional to the gate overdrive and move
+       the excess along its slope over the edge.
+     - Open. The power-path testbench of the repository at tt split its own
+       figures by gate state (see below): N1 1.12 pC in the opening edge
+       against 0.44 pC predicted, and 2.57 pC while open against 4.51 pC.
+       Listed as miss:sizer:reverse_split.
+   * - V4
+     - medium
+     - The driver figure of 0.74 ns is for 2.2 pF, but the gate loads are
+       3.4 pF (N1) and 3.0 pF (P1), so delay and edge both stretch, and one
+       gate_edge_ns is used at every corner.
+     - Size the taper for the chosen widths and take the edge per corner
+       from the delay testbench as a checked prediction.
+     - Not built yet. It comes with the drivers and their delay testbench.
+   * - V5
+     - low
+     - The comparators' input currents (up to 15 uA each) can add 2.2 pC
+       (0.4%) to N1's figure, and the VD straps add their own capacitance.
+     - The window of V1, or both added to the prediction of N1.
+     - Open, with V1.
+   * - V6
+     - low
+     - The engine divides by about 600 pC of forward charge, the reviewer's
+       testbench by 541 to 571 pC.
+     - One denominator for both, the forward charge as the testbench
+       integrates it.
+     - The power-path testbench integrates the forward charge of the device
+       current, 582 pC for N1 at tt, and the engine's forward sum is 589 pC,
+       1.2% above it.
+   * - V7
+     - low
+     - At light load N1 would read about 28% by the pins (an estimate, not a
+       run) against the engine's 9.2%.
+     - None needed yet, because no row reads it.
+     - Open, with V1.
+
+The reviewer also worked cases that pass: tail_quarter and ctl1_ctl2_swap
+are still caught (about 44% for 3 ns late), balance_pct agrees between pin
+and device net charges (543.6 pC), the reverse charge does not bind the
+widths at 500 ohm, start-up is untouched because the gates are static in
+passive mode, and N1 reads about 1.4% by the pins at 160 ohm (estimated).
+
+The split below comes from the measuring deck of the power-path testbench at
+tt, as sizer/power_path.tcl of commit 1848a7e wrote it in the working tree
+from the same start state as the CI run. It was run once more in ngspice by
+hand with measures added that split the last cycle's charges of each device
+by gate state (closed, in an edge, open). That probe is not in the
+repository.
+
+=======  ==========  =========  ========  ==============================
+Switch   In an edge  Closed     Open      Engine (edge, displacement)
+=======  ==========  =========  ========  ==============================
+N1       1.12 pC     0          2.57 pC   0.44 pC, 4.51 pC
+P1       0.77 pC     0          2.71 pC   0.52 pC, 4.03 pC
+=======  ==========  =========  ========  ==============================
+
+The totals (3.70 and 3.48 pC) are under the engine's (4.95 and 4.55 pC), so
+the engine errs high, by about 0.2 points. The forward charge while open
+(2.60 and 2.73 pC) returns the displacement, as the model has it. The
+displacement term takes half of Cgg at zero gate drive, 0.55 fF/um, while the
+runs give about 0.31 fF/um, near the kit's drain overlap at a reverse bias
+of the gate. The reviewer's figure of 0.29 fF/um agrees.

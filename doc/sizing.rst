@@ -150,7 +150,14 @@ open and nothing while closed. The engine's edge
 term gives 8.7 pC for that case, and its displacement term 7.9 pC, because
 half of Cgg at zero gate drive holds more than the drain overlap at the
 reverse bias of the open switch. The displacement term therefore errs high,
-by about 0.2 points at 500 ohm.
+by about 0.2 points at 500 ohm, and it underrates the opening edge, which a
+split of the testbench's charges by gate state shows (design review, V3).
+
+The power-path testbench reads the device currents. Read at the pins as the
+architecture defines it, N1's figure also collects P1's gate charge and every
+capacitance on VD, which a review put at 3.4 to 4.1% for N1 against the
+engine's 0.84% (design review, V1). That stands open until the load
+testbenches integrate each switch over its own window.
 
 Results
 -------
