@@ -498,13 +498,13 @@ Fifth round
 -----------
 
 S4, the summed reverse charge with the gate's swing time as a design input,
-was read against the architecture alone by a reviewer who saw only the
-architecture and the change. The reviewer worked the cases with hand
+was read in a fresh review that was given only the architecture and the
+change. The review worked the cases with hand
 calculations and with testbenches of its own: a single finger for the gate
 charge and the off-state gate-to-drain charge, and a doubler of 42 and 45
 fingers with ideal comparators that open at 20 mV of excess and gate sources
 referenced to ground. Seven faults could be shown. Their testbenches and
-numbers are the reviewer's, not runs of the repository.
+numbers are the review's own, not runs of the repository.
 
 .. list-table::
    :header-rows: 1
@@ -544,7 +544,7 @@ numbers are the reviewer's, not runs of the repository.
      - medium
      - The edge model takes conduction down to a gate at 0 V, while it stops
        near Vt, and it holds the excess still over the edge. It predicts 0.4
-       to 0.9 pC for N1 against 2.9 to 3.8 pC in the reviewer's testbench, and
+       to 0.9 pC for N1 against 2.9 to 3.8 pC in the review's testbench, and
        falls with a slower edge where the charge grows.
      - Model the conductance as proportional to the gate overdrive and move
        the excess along its slope over the edge.
@@ -568,7 +568,7 @@ numbers are the reviewer's, not runs of the repository.
      - Open, with V1.
    * - V6
      - low
-     - The engine divides by about 600 pC of forward charge, the reviewer's
+     - The engine divides by about 600 pC of forward charge, the review's
        testbench by 541 to 571 pC.
      - One denominator for both, the forward charge as the testbench
        integrates it.
@@ -582,7 +582,7 @@ numbers are the reviewer's, not runs of the repository.
      - None needed yet, because no row reads it.
      - Open, with V1.
 
-The reviewer also worked cases that pass: tail_quarter and ctl1_ctl2_swap
+The review also worked cases that pass: tail_quarter and ctl1_ctl2_swap
 are still caught (about 44% for 3 ns late), balance_pct agrees between pin
 and device net charges (543.6 pC), the reverse charge does not bind the
 widths at 500 ohm, start-up is untouched because the gates are static in
@@ -607,4 +607,4 @@ the engine errs high, by about 0.2 points. The forward charge while open
 (2.60 and 2.73 pC) returns the displacement, as the model has it. The
 displacement term takes half of Cgg at zero gate drive, 0.55 fF/um, while the
 runs give about 0.31 fF/um, near the kit's drain overlap at a reverse bias
-of the gate. The reviewer's figure of 0.29 fF/um agrees.
+of the gate. The review's figure of 0.29 fF/um agrees.

@@ -6,9 +6,9 @@ package require Tcl 8.6
 set here [file dirname [file normalize [info script]]]
 source [file join $here dictfile.tcl]
 source [file join $here ron_hand.tcl]
+source [file join $here spec.tcl]
 
 namespace eval predictions {
-    variable kit sky130
     variable load 500
     variable power_corners {tt ss_hot}
     variable balance_limit_pct 1
@@ -67,11 +67,10 @@ proc predictions::lookup {path body keys} {
 }
 
 proc predictions::read_sizing {path} {
-    variable kit
     set body [read_file $path "sizing file"]
     set named [lookup $path $body kit]
-    if {$named ne $kit} {
-        fail KIT "$path: kit '$named' is not known; only $kit is"
+    if {![dict exists $spec::kits $named]} {
+        fail KIT "$path: kit '$named' is not known; only [join [dict keys $spec::kits] {, }] is"
     }
     set corners [lookup $path $body corners]
     if {[catch {dict size $corners} count] || $count == 0} {

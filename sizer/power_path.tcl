@@ -3,13 +3,13 @@
 package require Tcl 8.6
 
 source [file join [file dirname [file normalize [info script]]] dictfile.tcl]
+source [file join [file dirname [file normalize [info script]]] spec.tcl]
 
 namespace eval powerpath {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable bench [file join $root bench power_path.sp]
     variable run_root [file join $root build sizer power_path]
 
-    variable kits {sky130 {sky130A libs.tech combined sky130.lib.spice}}
     variable load_ohm 500
 
     # Newton on (V_CIN0, VOUT0)
@@ -44,7 +44,6 @@ proc powerpath::is_number {value} {
 # sizing file
 
 proc powerpath::read_sizing {path corner} {
-    variable kits
     variable load_ohm
 
     if {![file exists $path]} {
@@ -60,8 +59,8 @@ proc powerpath::read_sizing {path corner} {
     }
 
     set kit [dict get $body kit]
-    if {![dict exists $kits $kit]} {
-        fail KIT "$path names kit '$kit', but the only kit known here is [join [dict keys $kits] {, }]"
+    if {![dict exists $spec::kits $kit]} {
+        fail KIT "$path names kit '$kit', but the only kit known here is [join [dict keys $spec::kits] {, }]"
     }
 
     # devices
@@ -152,13 +151,8 @@ proc powerpath::read_sizing {path corner} {
 }
 
 proc powerpath::library {kit} {
-    variable kits
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        fail KIT "PDK_ROOT is not set, so the $kit models cannot be found"
-    }
-    set path [file join $::env(PDK_ROOT) {*}[dict get $kits $kit]]
-    if {![file readable $path]} {
-        fail KIT "no $kit model library at $path (PDK_ROOT is $::env(PDK_ROOT))"
+    if {[catch {spec::library $kit} path]} {
+        fail KIT $path
     }
     return $path
 }
