@@ -65,6 +65,7 @@ predictions: signoff $(RON_SCHEMATIC) $(POWER_PATH)
 
 test: all unit check-guard signoff predictions
 	tclsh tests/all.tcl -file ron_extracted.test
+	tclsh tests/all.tcl -file offset_hand.test
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 # Runs the tcltest suites: tclsh tests/all.tcl [tcltest options]
-# Without options, every suite but the one that reads the sign-off report.
+# Without options, every suite but the two that read sign-off results.
 # A failing test listed as miss:AREA:NAME in signoff/pending is reported as a
 # listed miss and fails nothing; a listed test that passes fails, so its row goes.
 
@@ -22,7 +22,7 @@ set log [file join $scratch all.out]
 file delete $log
 configure -testdir [file join $root tests] -tmpdir $scratch -singleproc 1
 if {$argc == 0} {
-    configure -notfile ron_extracted.test
+    configure -notfile {ron_extracted.test offset_hand.test}
 } else {
     configure {*}$argv
 }
