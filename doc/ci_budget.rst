@@ -199,3 +199,11 @@ power-path testbench, tt and ss_hot           19.1 and 9.0 s
 The table decks run side by side on all the cores that make is given, and
 the power-path runs three at a time. Neither has been timed on a machine of
 two cores.
+
+The delay and calibration testbenches of the comparators hold both switch
+arrays as gate loads and run at five corners and three values of VDDA, 30 runs
+in all. On an idle machine one delay run takes about 90 s and one calibration
+run about 80 s with its maximum step of 50 ps (about 3 minutes at 20 ps, with
+the same figures within 10 ps, in one run at tt and 3.0 V). Those runs are
+the largest part of CI until the load testbenches come, and on two cores
+they would take about 20 minutes. No stage has been timed on two cores.

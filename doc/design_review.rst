@@ -45,9 +45,13 @@ section of the architecture that now carries each fix is given in parentheses.
        at all five corners. The hold moves the trip point further past the
        rail, and each switch gets one gate pulse per cycle (Calibration
        comparator and CTL lines).
-     - Not built yet. The calibration testbench will bring the settling row
-       (8 ns, five corners). The load_500 and load_160 testbenches will bring
-       the n1_pulses and p1_pulses rows.
+     - The calibration testbench holds CAL and every CTL line, loaded by both
+       comparators and drivers, to 8 ns after each zero crossing at all five
+       corners at VDDA = 3.0 and 4.0 V (row cal_settle, on the schematic
+       until the cells are drawn). The hold trip of each comparator is
+       printed by the delay testbench and lies beyond its early-turn-off
+       trip. The load_500 and load_160 testbenches will bring the n1_pulses
+       and p1_pulses rows.
    * - R3
      - high
      - With 1 uF on both capacitors the charge-transfer mode between C_IN and
@@ -90,9 +94,12 @@ section of the architecture that now carries each fix is given in parentheses.
      - The reference input of CMP_P sits on VDDA, and the signal inputs of the
        comparators draw at most 15 uA from VD. offwindow_ua is printed and held
        by a row of ours (Power path, Netlists and testbenches).
-     - Not built yet. The load_500 testbench will bring the offwindow_ua row.
-       One schematic run at tt will read the comparator device currents and
-       compare them with control_ua and the reverse figures.
+     - The reference input of CMP_P is a diode on VDDA in netlist/avd_cmp_p.
+       The delay testbench holds the current drawn from VD by each
+       comparator to 15 uA with the switch open and closed (rows vd_input_n1
+       and vd_input_p1, five corners, VDDA = 3.0 and 4.0 V). The load_500
+       testbench will bring the offwindow_ua row and the run that compares
+       the comparator currents with control_ua.
    * - R6
      - high
      - The startup bench was priced at 3 core-minutes, about a tenth of what its
@@ -142,9 +149,12 @@ section of the architecture that now carries each fix is given in parentheses.
      - The drivers are disabled in passive mode (input forced off, output stage
        off). Each device on the gate of P1 has its well on VNW, a keeper pulls
        that gate to VNW, and the fault patch opens P2 only (Start-up).
-     - Not built yet. The startup testbench will run the patched copy on the
-       schematic at ss_cold and ss_hot before the startup_diode_open entry is
-       added to the sign-off faults.
+     - The drivers' disabled state is built: with SU high the input is
+       forced off and both output devices are held off, and the pull-up of
+       the P1 driver sits in VNW (netlist/avd_drv_n, netlist/avd_drv_p).
+       The keeper, P2 and the startup testbench come with the start-up
+       circuit, which will run the patched copy on the schematic at ss_cold
+       and ss_hot before the startup_diode_open entry is added.
    * - R10
      - medium
      - Each filter testbench started from an operating point, where ngspice
@@ -209,9 +219,13 @@ as well.
      - A latch in each driver is set by its switch's first turn-off and
        cleared by the CAL edge that opens the switch's next conduction half
        cycle (Comparators).
-     - Not built yet. The rows light_n1_pulses and light_p1_pulses
-       (load_light, one pulse at every corner) are in signoff/avd.toml and
-       wait on signoff/pending for the bench and the driver latch.
+     - The latch is built in each driver, set by the switch's first
+       turn-off and cleared by the falling (N1) or rising (P1) edge of CAL.
+       The delay testbench relies on it: its slow turn-on ramp closes and
+       reopens the switch once, and the latch holds it open until CAL clears
+       it. The calibration testbench prints the gate pulses per cycle. The
+       rows light_n1_pulses and light_p1_pulses (load_light) wait on
+       signoff/pending for the load testbench.
    * - R13
      - high
      - V_on was held 200 mV under the passive output at 500 ohm only. At
@@ -391,7 +405,14 @@ concrete cases through it, and it reproduced the hand-worked case of R1
        its trip point and the branch opens it before the peak.
      - The early-turn-off branch is enabled by the phase of VIN near the
        peak, which must land within -0.5 to +0.7 ns of it.
-     - Not built yet. It comes with CMP_N, CMP_P and their delay testbench.
+     - Open. CMP_N and CMP_P follow the architecture: the early-turn-off
+       branch is armed by its CTL line and engages as soon as the switch is
+       on. CAL switches at the zero crossings of VIN, not at its peaks, so
+       the enable of E3 would need a second comparator on the phase of VIN
+       whose timing across corners is the whole difficulty, and none is
+       built. Where a switch closes with its excess under the turn-off
+       trip, it opens a delay later and the latch holds it open. The load
+       testbenches of the next issue will show how much that costs.
    * - E2
      - medium
      - At the flat top of the excess the turn-off delay is longer than on a
@@ -399,14 +420,16 @@ concrete cases through it, and it reproduced the hand-worked case of R1
        the turn-off delay that the engine needs.
      - The delay testbench drives the turn-off edge with a segment of the
        sine near its peak.
-     - Not built yet. It comes with the delay testbench.
+     - bench/delay.sp drives both edges with segments of a 13.56 MHz sine
+       that cross the nominal trip point 0.3 V short of their peak (93 mV/ns),
+       and measures each delay from the trip point of that state.
    * - E3
      - medium
      - A detector of the peak of VD inside the comparator costs current and
        area that the budget does not hold.
      - The enable of E1 is taken from the calibration comparator's phase of
        VIN, which exists already.
-     - Not built yet. It comes with the comparators.
+     - Not built, with E1.
    * - E4
      - low
      - With the edge rule the pulses end a delay after the peak at 500 ohm as
@@ -559,7 +582,11 @@ numbers are the review's own, not runs of the repository.
        gate_edge_ns is used at every corner.
      - Size the taper for the chosen widths and take the edge per corner
        from the delay testbench as a checked prediction.
-     - Not built yet. It comes with the drivers and their delay testbench.
+     - The delay testbench drives the real arrays of 42 and 45 fingers and
+       prints the 10 to 90% gate edges per corner and VDDA (design note
+       Comparators, drivers and the calibration comparator). The sizing
+       tool still takes one gate_edge_ns; taking the edge per corner is left
+       to the prediction check of the next issue.
    * - V5
      - low
      - The comparators' input currents (up to 15 uA each) can add 2.2 pC
@@ -608,3 +635,83 @@ the engine errs high, by about 0.2 points. The forward charge while open
 displacement term takes half of Cgg at zero gate drive, 0.55 fF/um, while the
 runs give about 0.31 fF/um, near the kit's drain overlap at a reverse bias
 of the gate. The review's figure of 0.29 fF/um agrees.
+
+Findings of the comparators and drivers
+---------------------------------------
+
+Designing CMP_N, CMP_P, their drivers and CMP_CAL, and running the delay and
+calibration testbenches at every corner, brought six more cases. Each was
+shown in a run of ``signoff sim`` on the schematic before it was fixed. None
+changes the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - C1
+     - high
+     - With the bias unit taken from a resistor on VDDA, the unit grew by
+       half from 3.0 to 4.0 V. The offsets grew with it, CMP_P drew 17 uA
+       from VD at ff and 4.0 V, and the turn-off delays at ss and 3.0 V
+       reached 3.3 to 3.7 ns.
+     - The unit is the gate-source voltage of an NMOS across a resistor, in
+       a loop that needs about 2 V; a resistor from VDDA starts it and keeps
+       a smaller unit at 1.6 V. The unit now grows by about a quarter over
+       the range.
+     - Rows delay_*, vd_input_n1 and vd_input_p1 at VDDA = 3.0 and 4.0 V,
+       five corners.
+   * - C2
+     - high
+     - A sense diode of 0.5 um against a mirror of 2 um gave a ratio far
+       from four in weak inversion at 1.6 V, so CMP_N stayed on at ss and
+       -40 C and its gate never switched.
+     - Every ratio in the second and third stages is made of fingers of one
+       width and length, and the stage loads come from a reference of their
+       own length.
+     - Rows swing_n1 and swing_p1 at 1.6 V, five corners.
+   * - C3
+     - high
+     - Switching the hold current off at the CAL edge kicked the shared
+       NMOS bias line through the gate-drain capacitance of its source. At
+       4.0 V CMP_P fired 3 ns after the edge with VD a volt below VDDA, P1
+       closed for 2 ns, and the latch then held it open through its window.
+     - The switched offset and hold currents take their own reference
+       diodes, and the shared lines carry MOS capacitors.
+     - Rows delay_p1_on and delay_p1_off at 4.0 V; the gate pulses per cycle
+       printed by the calibration testbench.
+   * - C4
+     - medium
+     - At -40 C the kit's nfet_g5v0d10v5 junction conducts about 90 uA per
+       4 um at -0.5 V and 1 uA at -0.4 V, so a testbench that holds VD at
+       -0.5 V reads the junction of the input device, not the comparator.
+     - The delay testbench reads the current from VD with VD 0.4 V past the
+       rail. The turn-off edge still starts 0.52 V past the rail, which is
+       the slope the design asks for, and is slower at ss and -40 C for it.
+     - Row vd_input_n1; the N1 array's own junction is a matter for the
+       load testbenches.
+   * - C5
+     - low
+     - The settling measure of the calibration testbench started its search
+       for a crossing at the last sample under the level. ngspice misses a
+       crossing in the first step after td, so it read the crossing one
+       cycle late (76 ns instead of 2.5 ns at ff and -40 C).
+     - The search starts 1 ps before that sample.
+     - Row cal_settle.
+   * - C6
+     - high
+     - The kit's xhigh_po model scales the body resistance by a voltage
+       factor that turns negative past about 58 V across a resistor of
+       0.35 x 3.5 um. At tt and 4.0 V ngspice found an operating point with
+       the gate of the signal device of CMP_P at -67 V and its reference at
+       6.2 V, and from there CMP_P held P1 closed for 25 ns of the positive
+       half cycle in the calibration testbench.
+     - Two long NMOS diodes across each offset resistor open only past about
+       a volt and keep the solver away from that region. They pass picoamps
+       at the offsets of the design.
+     - An operating point of both comparators at every corner and VDDA of
+       1.6, 3.0 and 4.0 V; rows control_vdda and cal_settle.

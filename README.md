@@ -4,6 +4,8 @@ fulcrum-doubler is the wireless power front end of a neural-recording SoC on SKY
 
 A sizing tool in plain Tcl chooses the switch widths. It writes gm/ID and Ron tables of both devices from ngspice sweeps at every process corner and temperature, sizes N1 and P1 by equation 2 of the paper with an edge-by-edge model of each conduction window, and writes the netlists of both arrays, the finger counts for Magic, the start points of the load testbenches and a sizing report. It now chooses 42 N fingers and 45 P fingers, each 50 um wide with L = 0.5 um. Magic Tcl scripts paint the fingers and tile them into the arrays avd_n1 and avd_p1 with metal 3 and 4 straps and guard rings. The arrays are signed off in DRC, LVS and extraction, and their on-resistance is measured on the extracted netlists at all five corners. The prediction check compares the tool's Ron with the ron testbench on its netlist and on the extracted arrays, and its drops, output voltage and reverse charge with an ngspice testbench of the power path alone. The design notes "Sizing tool" and "Pass switches N1 and P1" in doc/ describe both. A layout check of ours, in KLayout Python, finds every finger of both switches in the built GDS and proves each of their four guard rings closed and on its net.
 
+The comparators CMP_N and CMP_P, the gate drivers of N1 and P1 and the calibration comparator CMP_CAL with its CTL lines are hand-written SPICE in netlist/, of kit devices only, and are not drawn yet. The delay testbench drives each comparator and its driver into its real switch array with VD on sine segments of the design's slope, and prints both delays of each switch, the trip points in each state, the current drawn from VD and the supply currents. The calibration testbench runs CMP_CAL on a 2 V, 13.56 MHz VIN with both comparators and drivers on its lines, and prints the settling of every line and the control current. The design note "Comparators, drivers and the calibration comparator" in doc/ describes them.
+
 ## Commands
 
 ```
@@ -11,7 +13,7 @@ make         # tables, sizing, netlists, counts, layouts and GDS from spec/avd.s
 make test    # the tcltest suites, the guard ring check, signoff run signoff/avd.toml, then the prediction check
 ```
 
-`make SPEC=other.spec` builds from another spec file. `make tables` writes only the tables (build/tables, one ngspice run per deck, `JOBS` of them side by side, all cores by default), `make check-guard` runs the guard ring check alone, and `make predictions` runs sign-off, the ron and power-path testbenches and the prediction check, which writes build/sizer/avd_check.md. CI runs `.ci/run`, which installs what is missing, checks the tools and calls `make test`.
+`make SPEC=other.spec` builds from another spec file. `make tables` writes only the tables (build/tables, one ngspice run per deck, `JOBS` of them side by side, all cores by default), `make check-guard` runs the guard ring check alone, and `make predictions` runs sign-off, the ron and power-path testbenches and the prediction check, which writes build/sizer/avd_check.md. After sign-off, `make test` also compares the early-turn-off offset that the delay testbench measures for CMP_N at tt with a hand calculation (tests/offset_hand.test). CI runs `.ci/run`, which installs what is missing, checks the tools and calls `make test`.
 
 ## Tools
 
@@ -37,7 +39,8 @@ The process kit is sky130A under `$PDK_ROOT`, which must be set, as must `$PYTHO
 |---|---|
 | spec/ | the spec file of the doubler |
 | sizer/ | the sizing tool: table generator, engine, writers, the power-path driver and the prediction check |
-| bench/ | ngspice testbenches, among them the power path of the sizing tool |
+| netlist/ | hand-written SPICE of the comparators, drivers and the calibration comparator |
+| bench/ | ngspice testbenches, among them the power path of the sizing tool, the delay and the calibration testbenches |
 | mag/ | the finger cells, painted by a Magic Tcl script |
 | layout/ | Magic Tcl tiling scripts |
 | checks/ | the guard ring check |
