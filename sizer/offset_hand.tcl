@@ -1,6 +1,7 @@
 # Hand estimate of the early-turn-off offset of CMP_N against the delay testbench
 
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] simulator.tcl]
 
 namespace eval offsethand {
     variable supply 3.0
@@ -157,17 +158,7 @@ proc offsethand::sizes {path} {
 }
 
 proc offsethand::library {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        fail MEASURE "PDK_ROOT is not set, so the sky130 models cannot be found"
-    }
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file readable $library]} {
-        fail MEASURE "no sky130 model library at $library (PDK_ROOT is $::env(PDK_ROOT))"
-    }
-    if {[auto_execok ngspice] eq ""} {
-        fail MEASURE "ngspice is not on PATH"
-    }
-    return $library
+    return [simulator::library offsethand::fail]
 }
 
 proc offsethand::simulate {kind values folder} {
@@ -189,17 +180,7 @@ proc offsethand::simulate {kind values folder} {
     close $channel
 
     # run
-    if {[catch {exec ngspice -b $deck >& $log} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            fail MEASURE "ngspice exited with status [lindex $code 2] on $deck, see $log"
-        }
-        fail MEASURE "ngspice could not be run on $deck: $message"
-    }
-
-    set channel [open $log r]
-    set output [read $channel]
-    close $channel
+    set output [simulator::run $deck $log offsethand::fail]
     return [list [figures $output] $log]
 }
 

@@ -2,6 +2,7 @@
 
 package require Tcl 8.6
 package require json
+source [file join [file dirname [file normalize [info script]]] simulator.tcl]
 
 namespace eval ronhand {
     variable finger_width_um 50
@@ -66,16 +67,7 @@ proc ronhand::ron_per_micron {kind process temperature folder} {
     }
 
     # kit and simulator
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        fail MEASURE "PDK_ROOT is not set, so the sky130 models cannot be found"
-    }
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file readable $library]} {
-        fail MEASURE "no sky130 model library at $library (PDK_ROOT is $::env(PDK_ROOT))"
-    }
-    if {[auto_execok ngspice] eq ""} {
-        fail MEASURE "ngspice is not on PATH"
-    }
+    set library [simulator::library ronhand::fail]
 
     # deck
     file mkdir $folder
@@ -102,18 +94,9 @@ proc ronhand::ron_per_micron {kind process temperature folder} {
     close $channel
 
     # run
-    if {[catch {exec ngspice -b $deck >& $log} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            fail MEASURE "ngspice exited with status [lindex $code 2] on $deck, see $log"
-        }
-        fail MEASURE "ngspice could not be run on $deck: $message"
-    }
+    set output [simulator::run $deck $log ronhand::fail]
 
     # drain current
-    set channel [open $log r]
-    set output [read $channel]
-    close $channel
     if {![regexp -line {^drain_current_a = (\S+)\s*$} $output -> current]} {
         fail MEASURE "no drain current in $log"
     }
