@@ -207,3 +207,11 @@ run about 80 s with its maximum step of 50 ps (about 3 minutes at 20 ps, with
 the same figures within 10 ps, in one run at tt and 3.0 V). Those runs are
 the largest part of CI until the load testbenches come, and on two cores
 they would take about 20 minutes. No stage has been timed on two cores.
+
+The control cells are larger than the budget of about 150 devices for the
+whole extracted block assumed. Their netlists hold 266 instances (CMP_CAL 68,
+most of them resistor and capacitor units of its dividers, CMP_N 61, CMP_P 63
+and the drivers 34 and 40), so the block will hold about 350 with the 87
+switch fingers. Their devices are small and carry no strap network, so the
+per-cycle cost should grow far less than the count, but it has not been
+measured.
