@@ -202,11 +202,15 @@ two cores.
 
 The delay and calibration testbenches of the comparators hold both switch
 arrays as gate loads and run at five corners and three values of VDDA, 30 runs
-in all. On an idle machine one delay run takes about 90 s and one calibration
-run about 80 s with its maximum step of 50 ps (about 3 minutes at 20 ps, with
-the same figures within 10 ps, in one run at tt and 3.0 V). Those runs are
-the largest part of CI until the load testbenches come, and on two cores
-they would take about 20 minutes. No stage has been timed on two cores.
+in all. In the CI run of commit 9c17be1 (8 cores, delay testbench at a
+maximum step of 20 ps) they took 460 to 590 s for each delay run and 104 to
+136 s for each calibration run, the spec group 1319 s and ``make test``
+1541 s. At 50 ps the delays move by under 10 ps (three corners compared by
+hand). In the CI run of commit 2135a9f, at 50 ps, each delay run took 158 to
+205 s, the spec group 614 s and ``make test`` 853 s. Those 30 runs come to
+about 73 core-minutes, which on two cores alone would take about 36 minutes,
+so the CI budget of two cores is already under strain before the load
+testbenches come. No stage has been timed on two cores.
 
 The control cells are larger than the budget of about 150 devices for the
 whole extracted block assumed. Their netlists hold 266 instances (CMP_CAL 68,

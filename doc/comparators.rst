@@ -200,13 +200,11 @@ per cycle.
 Results
 -------
 
-The delay figures below are from ``signoff run signoff/avd.toml`` on the
-schematic, with the netlists and the delay testbench of commit 32c086c (the run
-logs in build/signoff/avd/spec/delay). The calibration figures are from
-``signoff sim signoff/avd.toml calibration --schematic --at vdda=1.6,3.0,4.0``
-on commit 32c086c. Every row of ours holds on the schematic at all five
-corners. The worst turn-on delay is 2.76 ns (N1, ss and
-100 C, 3.0 V) and the worst turn-off delay 2.80 ns (N1, the same corner), so
+The figures below are from the CI run of commit 2135a9f (``.ci/run`` on a
+clean clone, ``signoff run signoff/avd.toml`` on the schematic, run logs in
+build/signoff/avd/spec/delay and calibration). Every row of ours holds on the
+schematic at all five corners. The worst turn-on delay is 2.77 ns (N1, ss and
+100 C, 3.0 V) and the worst turn-off delay 2.81 ns (N1, the same corner), so
 the margin to 3.0 ns is about 0.2 ns before layout. The current drawn from VD
 peaks at 14.0 uA (CMP_P, ff and -40 C, 4.0 V) and the control current at
 225 uA (ff and -40 C, 4.0 V).
@@ -221,19 +219,19 @@ Corner   VDDA  N1 on  N1     P1 on  P1     N1 on   N1      P1 on   P1      VD   
          (V)   (ns)   off    (ns)   off    trip    off     trip    off     N1    P1    N (uA)  P (uA)
                       (ns)          (ns)   (V)     trip    (V)     trip    (uA)  (uA)
 =======  ====  =====  =====  =====  =====  ======  ======  ======  ======  ====  ====  ======  ======
-tt       3.0    2.38   2.51   2.28   2.50  -0.020  -0.241   0.029   0.281  10.0  11.3    64.4    71.1
-ss_hot   3.0    2.76   2.80   2.66   2.79  -0.021  -0.229   0.015   0.260   9.0   9.8    58.4    65.3
-ss_cold  3.0    2.31   2.48   2.32   2.47  -0.005  -0.256   0.031   0.316   9.8  11.5    61.4    69.4
-ff_hot   3.0    2.42   2.53   2.34   2.51  -0.037  -0.224   0.019   0.242  11.3  11.5    69.1    73.8
-ff_cold  3.0    2.06   2.26   2.01   2.28  -0.018  -0.250   0.036   0.296  12.3  13.2    72.2    78.8
-tt       4.0    1.83   2.17   2.11   2.25  -0.007  -0.229  -0.020   0.283  10.3  12.0    83.2    91.8
-ss_hot   4.0    2.17   2.47   2.22   2.54  -0.010  -0.214  -0.015   0.260   9.3  10.4    71.3    78.9
-ss_cold  4.0    1.75   2.17   2.06   2.20   0.005  -0.248  -0.007   0.324  10.1  11.9    77.2    86.5
-ff_hot   4.0    1.88   2.14   2.00   2.31  -0.017  -0.205  -0.010   0.240  11.7  12.3    90.9    89.6
-ff_cold  4.0    1.52   1.89   1.87   2.06  -0.002  -0.238  -0.005   0.301  12.6  14.0    98.2    99.8
+tt       3.0    2.38   2.51   2.29   2.50  -0.020  -0.241   0.029   0.281  10.0  11.3    64.5    71.1
+ss_hot   3.0    2.77   2.81   2.66   2.80  -0.021  -0.229   0.015   0.260   9.0   9.8    58.4    65.3
+ss_cold  3.0    2.32   2.48   2.33   2.48  -0.005  -0.256   0.031   0.316   9.8  11.5    61.4    69.5
+ff_hot   3.0    2.42   2.53   2.35   2.52  -0.037  -0.224   0.019   0.242  11.3  11.5    69.1    73.8
+ff_cold  3.0    2.07   2.26   2.01   2.29  -0.018  -0.250   0.036   0.296  12.3  13.2    72.2    78.7
+tt       4.0    1.84   2.17   2.12   2.26  -0.007  -0.229  -0.020   0.283  10.3  12.0    83.2    91.8
+ss_hot   4.0    2.18   2.47   2.22   2.55  -0.010  -0.214  -0.015   0.260   9.3  10.4    71.3    78.9
+ss_cold  4.0    1.75   2.17   2.07   2.21   0.005  -0.248  -0.007   0.324  10.1  11.9    77.2    86.5
+ff_hot   4.0    1.88   2.14   2.01   2.31  -0.017  -0.205  -0.010   0.240  11.7  12.3    90.9    89.6
+ff_cold  4.0    1.52   1.90   1.87   2.07  -0.002  -0.238  -0.005   0.301  12.6  14.0    98.2    99.8
 tt       1.6    8.32   6.26   6.38   5.30  -0.027  -0.125   0.057   0.122   4.1   5.1    22.2    25.3
 ss_hot   1.6    7.55   5.94   6.11   5.47  -0.035  -0.148   0.052   0.133   4.5   5.1    24.3    27.6
-ss_cold  1.6   13.25   9.17   9.36   6.95  -0.016  -0.075   0.057   0.087   4.0   3.6    14.0    16.9
+ss_cold  1.6   13.25   9.17   9.36   6.96  -0.016  -0.075   0.057   0.087   4.0   3.6    14.0    16.9
 ff_hot   1.6    6.02   4.80   4.85   4.32  -0.046  -0.173   0.056   0.150   6.8   6.9    32.7    35.7
 ff_cold  1.6   13.74   6.70   8.13   4.99  -0.026  -0.102   0.062   0.106   5.3   5.0    20.0    22.3
 =======  ====  =====  =====  =====  =====  ======  ======  ======  ======  ====  ====  ======  ======
@@ -245,21 +243,21 @@ Corner   VDDA  N1      N1      P1      P1      N1      P1      N1     P1
          (V)   rise    fall    fall    rise    hold    hold    swing  swing
                (ns)    (ns)    (ns)    (ns)    (V)     (V)     (%)    (%)
 =======  ====  ======  ======  ======  ======  ======  ======  =====  =====
-tt       3.0    0.513   0.346   0.408   0.335  -0.329   0.391    107    106
-ss_hot   3.0    0.612   0.433   0.522   0.400  -0.312   0.364    107    106
-ss_cold  3.0    0.451   0.293   0.336   0.291  -0.353   0.439    109    106
-ff_hot   3.0    0.569   0.406   0.494   0.376  -0.302   0.341    106    105
-ff_cold  3.0    0.418   0.270   0.317   0.274  -0.341   0.409    107    106
-tt       4.0    0.409   0.275   0.352   0.278  -0.313   0.386    105    105
-ss_hot   4.0    0.487   0.347   0.442   0.333  -0.292   0.361    105    105
-ss_cold  4.0    0.352   0.228   0.291   0.238  -0.340   0.443    105    105
-ff_hot   4.0    0.462   0.329   0.427   0.314  -0.282   0.340    105    105
-ff_cold  4.0    0.333   0.214   0.280   0.222  -0.330   0.416    105    104
-tt       1.6    1.344   0.693   0.773   0.662  -0.203   0.193    110    110
-ss_hot   1.6    1.443   0.832   0.991   0.740  -0.225   0.211    110    110
-ss_cold  1.6    1.660   0.692   0.716   0.772  -0.161   0.155    110    110
-ff_hot   1.6    1.189   0.734   0.861   0.631  -0.248   0.229    110    109
-ff_cold  1.6    1.219   0.570   0.593   0.579  -0.196   0.179    110    111
+tt       3.0    0.515   0.346   0.409   0.338  -0.329   0.391    107    105
+ss_hot   3.0    0.614   0.435   0.526   0.404  -0.312   0.364    106    105
+ss_cold  3.0    0.453   0.296   0.340   0.292  -0.353   0.439    108    105
+ff_hot   3.0    0.572   0.407   0.497   0.379  -0.302   0.341    105    105
+ff_cold  3.0    0.420   0.274   0.321   0.277  -0.341   0.409    107    106
+tt       4.0    0.409   0.281   0.352   0.284  -0.313   0.386    104    104
+ss_hot   4.0    0.492   0.352   0.445   0.336  -0.292   0.361    105    105
+ss_cold  4.0    0.355   0.235   0.292   0.238  -0.340   0.443    104    105
+ff_hot   4.0    0.467   0.333   0.427   0.320  -0.282   0.340    104    104
+ff_cold  4.0    0.335   0.216   0.279   0.228  -0.330   0.416    105    104
+tt       1.6    1.345   0.696   0.775   0.663  -0.203   0.193    110    110
+ss_hot   1.6    1.444   0.834   0.992   0.741  -0.225   0.211    110    110
+ss_cold  1.6    1.660   0.694   0.718   0.773  -0.161   0.155    110    110
+ff_hot   1.6    1.189   0.736   0.862   0.633  -0.248   0.229    110    109
+ff_cold  1.6    1.219   0.572   0.594   0.581  -0.196   0.179    110    110
 =======  ====  ======  ======  ======  ======  ======  ======  =====  =====
 
 The calibration testbench (settling of the slowest line, least swing, VDDA of
@@ -270,21 +268,21 @@ divided node against VIN, gate pulses per cycle):
 Corner   VDDA  Settle  Swing  CMP_CAL  Control  VDRV     Divider  N1      P1
          (V)   (ns)    (%)    (uA)     (uA)     (uA)     (ns)     pulses  pulses
 =======  ====  ======  =====  =======  =======  =======  =======  ======  ======
-tt       3.0     4.89   99.5     11.3    151.8      410   -0.032       1       1
-ss_hot   3.0     5.92   99.9     10.6    136.1      403   -0.032       1       1
-ss_cold  3.0     5.29   99.2      9.3    145.3      396   -0.033       1       1
-ff_hot   3.0     4.47  100.0     13.8    161.7      425   -0.028       1       1
-ff_cold  3.0     4.11  100.0     12.3    172.3      416   -0.029       1       1
-tt       4.0     4.76  100.0     18.8    190.4      574   -0.032       1       1
-ss_hot   4.0     5.57  100.0     17.3    169.5      567   -0.033       1       1
-ss_cold  4.0     5.20  100.0     16.4    184.7      557   -0.033       1       1
-ff_hot   4.0     4.31  100.0     22.1    207.5      597   -0.028       1       1
-ff_cold  4.0     4.12  100.0     21.1    225.3      587   -0.029       1       1
-tt       1.6    10.18  100.0      3.8     55.7      176   -0.030       1       1
-ss_hot   1.6    11.22   99.9      3.7     58.9      177   -0.031       1       1
-ss_cold  1.6    15.94   99.7      3.1     38.1      158   -0.031       1       1
-ff_hot   1.6     7.08   99.9      4.7     78.2      194   -0.025       1       1
-ff_cold  1.6     9.67  100.0      3.9     52.3      175   -0.025       1       1
+tt       3.0     4.89   99.8     11.3    153.5      430   -0.032       1       1
+ss_hot   3.0     5.92   99.9     10.6    136.1      423   -0.032       1       1
+ss_cold  3.0     5.31   99.5      9.3    145.3      414   -0.033       1       1
+ff_hot   3.0     4.48  100.0     13.8    161.7      446   -0.028       1       1
+ff_cold  3.0     4.12  100.0     12.3    172.9      436   -0.029       1       1
+tt       4.0     4.77  100.0     18.8    190.3      604   -0.032       1       1
+ss_hot   4.0     5.58  100.0     17.3    169.4      595   -0.033       1       1
+ss_cold  4.0     5.20   99.8     16.4    184.6      584   -0.033       1       1
+ff_hot   4.0     4.31  100.0     22.1    207.5      628   -0.028       1       1
+ff_cold  4.0     4.10  100.0     21.1    225.3      616   -0.029       1       1
+tt       1.6    10.18  100.0      3.8     55.7      185   -0.030       1       1
+ss_hot   1.6    11.22   99.9      3.7     58.9      187   -0.031       1       1
+ss_cold  1.6    15.95   99.7      3.1     38.1      167   -0.031       1       1
+ff_hot   1.6     7.08   99.9      4.7     78.2      203   -0.025       1       1
+ff_cold  1.6     9.67  100.0      3.9     52.3      184   -0.025       1       1
 =======  ====  ======  =====  =======  =======  =======  =======  ======  ======
 
 At 1.6 V the delays grow to 5 to 14 ns and CAL settles in 7 to 16 ns, which
