@@ -620,3 +620,45 @@ proc engine::step_ratio {params {charge engine::net_charge}} {
 proc engine::net_charge {params} {
     return [dict get [window $params] q_net]
 }
+
+# Net charges of one cycle from a state at the rising zero crossing of VIN:
+# C_IN gains N1's charge and loses P1's, and C_L gains P1's and loses the
+# load, VDDA and VDRV charges. Both are returned as shares of the load
+# charge in percent, as the load testbenches print their imbalances. The
+# circuit, switches and model are those of engine::steady.
+proc engine::cycle_imbalance {circuit switches model v_cin vout} {
+    set omega [dict get $circuit omega]
+    set c_in [dict get $circuit c_in]
+    set period [expr {2.0 * acos(-1.0) / $omega}]
+    set devices [{*}$model $vout]
+    set common [dict create vp [dict get $circuit vp] omega $omega c_in $c_in]
+
+    set p1 [dict merge [dict get $switches p1] $common \
+        [dict create ron [dict get $devices ron_p1] offset [expr {$v_cin - $vout}]]]
+    set q_p1 [dict get [window $p1] q_net]
+    set n1 [dict merge [dict get $switches n1] $common \
+        [dict create ron [dict get $devices ron_n1] offset [expr {-($v_cin - $q_p1 / $c_in)}]]]
+    set q_n1 [dict get [window $n1] q_net]
+
+    set q_load [expr {$period * $vout / [dict get $circuit r_load]}]
+    set q_supply [expr {$period * ([dict get $devices control_a] + [dict get $devices drive_a])}]
+    return [list [expr {100.0 * ($q_n1 - $q_p1) / $q_load}] \
+        [expr {100.0 * ($q_p1 - $q_load - $q_supply) / $q_load}]]
+}
+
+# Jacobian of the two imbalances in percent per volt of V_CIN and VOUT, by
+# central differences of step volts about the state; rows are C_IN and C_L
+proc engine::jacobian {circuit switches model v_cin vout {step 0.002}} {
+    set columns {}
+    foreach coordinate {0 1} {
+        set state [list $v_cin $vout]
+        lset state $coordinate [expr {[lindex $state $coordinate] + $step}]
+        set upper [cycle_imbalance $circuit $switches $model {*}$state]
+        lset state $coordinate [expr {[lindex $state $coordinate] - 2.0 * $step}]
+        set lower [cycle_imbalance $circuit $switches $model {*}$state]
+        lappend columns [lmap high $upper low $lower {expr {($high - $low) / (2.0 * $step)}}]
+    }
+    return [list \
+        [list [lindex $columns 0 0] [lindex $columns 1 0]] \
+        [list [lindex $columns 0 1] [lindex $columns 1 1]]]
+}

@@ -41,20 +41,30 @@ if {[catch {
         [format %.2f [dict get $choice score pce_pct]]% at [dict get $choice score corner],\
         [dict get $choice evaluations] width pairs tried"
 
-    # both loads at the chosen widths, and the start points of every sweep width
+    # every load at the chosen widths, and the start points of every sweep
+    # width with the Jacobian of the cycle's imbalances there
     set loads {}
     set start {}
-    dict set loads [expr {int([dict get $spec load_ohm light])}] \
-        [engine::evaluate $spec $tables $fingers [dict get $spec load_ohm light]]
-    foreach {bench r_load} [list load_500 [dict get $spec load_ohm steady] load_160 [dict get $spec load_ohm stretch]] {
-        foreach point [sweep_points $spec $fingers] {
+    foreach {bench r_load points} [list \
+        load_500 [dict get $spec load_ohm steady] [sweep_points $spec $fingers] \
+        load_160 [dict get $spec load_ohm stretch] [sweep_points $spec $fingers] \
+        load_light [dict get $spec load_ohm light] [list $fingers]] {
+        foreach point $points {
             set evaluation [engine::evaluate $spec $tables $point $r_load [expr {$point eq $fingers}]]
             if {$point eq $fingers} {
                 dict set loads [expr {int($r_load)}] $evaluation
             }
+            set design [engine::design $spec $point]
             dict for {corner figures} $evaluation {
+                set vout [dict get $figures vout_v]
+                set v_cin [dict get $figures v_cin_v]
+                set circuit [dict create vp [dict get $design vp] omega [dict get $design omega] \
+                    c_in [dict get $design c_in] r_load $r_load]
+                set jacobian [engine::jacobian $circuit [dict get $design switches] \
+                    [list engine::devices $design [dict get $tables $corner]] $v_cin $vout]
                 lappend start [list $bench $corner [dict get $point n1] [dict get $point p1] \
-                    [format %.6f [dict get $figures vout_v]] [format %.6f [dict get $figures v_cin_v]]]
+                    [format %.6f $vout] [format %.6f $v_cin] \
+                    {*}[lmap value [concat {*}$jacobian] {format %.1f $value}]]
             }
         }
     }
@@ -95,7 +105,7 @@ dict for {r_load evaluation} $loads {
     puts $channel "    \}"
 }
 puts $channel "\}"
-puts $channel "start_columns {bench corner n1_fingers p1_fingers vout_v v_cin_v}"
+puts $channel "start_columns {bench corner n1_fingers p1_fingers vout_v v_cin_v cin_per_v_cin cin_per_vout cl_per_v_cin cl_per_vout}"
 puts $channel "start \{"
 foreach row $start {
     puts $channel "    [list $row]"

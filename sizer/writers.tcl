@@ -28,7 +28,9 @@ proc writers::read_sizing {path} {
     return $sizing
 }
 
-# one array of kind n or p as a subcircuit, each finger a kit device of its own
+# One array of kind n or p as a subcircuit: one kit device with m set to the
+# finger count, which simulates a third faster than repeated fingers and which
+# netgen matches against the drawn fingers.
 proc writers::array_subckt {kind cell counts} {
     variable devices
     variable drawn_length_um
@@ -36,12 +38,9 @@ proc writers::array_subckt {kind cell counts} {
     set width [dict get $counts finger_width_um]
     set device [dict get $devices $kind]
     dict with device {}
-    set lines [list ".subckt $cell [join $ports]"]
-    for {set index 1} {$index <= $count} {incr index} {
-        lappend lines "XM$index $drain $gate $source $body $model W=$width L=$drawn_length_um"
-    }
-    lappend lines ".ends $cell"
-    return [join $lines \n]
+    return [join [list ".subckt $cell [join $ports]" \
+        "XM1 $drain $gate $source $body $model W=$width L=$drawn_length_um m=$count" \
+        ".ends $cell"] \n]
 }
 
 # text of the counts file for Magic, with the switch table of counts.tcl
@@ -63,7 +62,8 @@ proc writers::counts_text {sizing source} {
 # start points of the load testbenches, one row per bench, corner and width pair
 proc writers::start_text {sizing source} {
     set lines [list "# Written by sizer/write_outputs.tcl from $source" \
-        "# state at a rising zero crossing of VIN: VOUT and the voltage of C_IN (VD less VIN)" \
+        "# state at a rising zero crossing of VIN: VOUT and the voltage of C_IN (VD less VIN)," \
+        "# and the Jacobian of the cycle's imbalances of C_IN and C_L, in percent of the load charge per volt" \
         [list columns [dict get $sizing start_columns]] "rows \{"]
     foreach row [dict get $sizing start] {
         lappend lines "    [list $row]"
@@ -167,7 +167,7 @@ proc writers::report {sizing source} {
     lappend lines "The reverse charge is the negative part of the switch's pin current over a cycle, as a share of the positive part, which is how the load testbenches measure it. Besides reverse conduction (reverse_conduct_pct) it holds the gate charge that leaves through the drain while the gate opens (edge_pc), for a gate that swings in gate_edge_ns, and the charge that VD swings across the open switch's gate-to-drain capacitance (displacement_pc), which comes back forward later in the cycle." ""
     lappend lines "A trip at the peak (1) means the excess never reached the early-turn-off trip point after the closing, so the switch opened a delay after the peak. The step ratio is the largest change of the charge per cycle between offsets 2 mV apart, over 10 mV either way of the steady offset, divided by the mean change. A smooth charge gives about 1, and a step, which would leave no steady drop nearby, gives many times that." ""
     lappend lines "## Start points" "" \
-        "build/sizer/avd.start holds VOUT and the C_IN voltage at a rising zero crossing of VIN for load_500 and load_160, at every corner and every width of both sweeps ([llength [dict get $sizing start]] rows)." "" \
+        "build/sizer/avd.start holds VOUT, the C_IN voltage at a rising zero crossing of VIN and the Jacobian of the cycle imbalances for load_500 and load_160 at every corner and every width of both sweeps, and for load_light at the chosen widths ([llength [dict get $sizing start]] rows)." "" \
         "## Checks" "" \
         "The prediction check (make predictions, after sign-off) compares the figures whose runs are named above and writes build/sizer/avd_check.md. A figure marked \"when built\" or \"not measured\" is not compared yet."
     return [join $lines \n]

@@ -338,3 +338,53 @@ test limits-2 {a corner of another temperature is found} -body {
 } -result ss_cold
 
 cleanupTests
+
+# imbalances of one cycle and their Jacobian, for the load testbenches
+proc cycle_setup {ron_n1 ron_p1 r_load {current 0.0}} {
+    global vp omega
+    set switches [dict create \
+        n1 [dict create trip_on 0.0 trip_off 0.0 delay_on 0.0 delay_off 0.0] \
+        p1 [dict create trip_on 0.0 trip_off 0.0 delay_on 0.0 delay_off 0.0]]
+    set circuit [dict create vp $vp omega $omega c_in 100e-9 r_load $r_load]
+    set model [list fixed_model $ron_n1 $ron_p1 $current]
+    set state [engine::steady $circuit $switches $model]
+    return [list $circuit $switches $model [dict get $state v_cin] [dict get $state vout]]
+}
+
+# With no offset or delay a switch's charge goes as dV^1.5, so dQ/dV is
+# g = 1.5 Q / dV. A higher V_CIN gives P1 more charge and N1 less, also
+# through the charge that P1 takes from C_IN first:
+# d(C_IN)/dV_CIN = -(g_N1 (1 - g_P1 / C_IN) + g_P1) / Q_load, in percent.
+proc cycle_hand {ron_n1 ron_p1 vout r_load {factor 1.0}} {
+    global frequency
+    set q [expr {$vout / $r_load / $frequency}]
+    set g_n1 [expr {$factor * 1.5 * $q / [dict get [closed_form $q $ron_n1] dv]}]
+    set g_p1 [expr {$factor * 1.5 * $q / [dict get [closed_form $q $ron_p1] dv]}]
+    return [expr {-100.0 * ($g_n1 * (1.0 - $g_p1 / 100e-9) + $g_p1) / $q}]
+}
+
+test cycle-1 {the engine's own steady state leaves no imbalance} -body {
+    lassign [cycle_setup 1.0 2.0 500 1e-4] circuit switches model v_cin vout
+    lmap value [engine::cycle_imbalance $circuit $switches $model $v_cin $vout] {expr {abs($value) < 1e-3}}
+} -result {1 1}
+test cycle-2 {a higher V_CIN drains C_IN and fills C_L, a higher VOUT the reverse} -body {
+    lassign [cycle_setup 1.0 2.0 500] circuit switches model v_cin vout
+    set jacobian [engine::jacobian $circuit $switches $model $v_cin $vout]
+    list [expr {[lindex $jacobian 0 0] < 0}] [expr {[lindex $jacobian 1 0] > 0}] \
+        [expr {[lindex $jacobian 0 1] > 0}] [expr {[lindex $jacobian 1 1] < 0}]
+} -result {1 1 1 1}
+test cycle-3 {the diagonal of C_IN equals the closed form within 10%} -body {
+    lassign [cycle_setup 1.0 2.0 500] circuit switches model v_cin vout
+    within [lindex [engine::jacobian $circuit $switches $model $v_cin $vout] 0 0] \
+        [cycle_hand 1.0 2.0 $vout 500] 0.10
+} -result 1
+test cycle-4 {twice the charge sensitivity leaves the closed form} -body {
+    lassign [cycle_setup 1.0 2.0 500] circuit switches model v_cin vout
+    within [lindex [engine::jacobian $circuit $switches $model $v_cin $vout] 0 0] \
+        [cycle_hand 1.0 2.0 $vout 500 2.0] 0.10
+} -result 0
+test cycle-5 {the VDDA and VDRV current drains C_L at a state balanced without it} -body {
+    lassign [cycle_setup 1.0 2.0 500] circuit switches model v_cin vout
+    set drained [engine::cycle_imbalance $circuit $switches [list fixed_model 1.0 2.0 0.65e-3] $v_cin $vout]
+    expr {[lindex $drained 1] < -5.0}
+} -result 1

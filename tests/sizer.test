@@ -70,19 +70,16 @@ test spec-4 {a limits file without corners fails} -body {
 } -returnCodes error -match glob -result {*no corner}
 
 # array netlists
-test writers-1 {one kit device per finger, in the port order of the layout} -body {
-    set text [writers::array_subckt n avd_n1 [counts::read [case counts_good.counts]]]
-    set lines [split $text \n]
-    list [lindex $lines 0] [llength [lsearch -all $lines XM*]] [lindex $lines 1] [lindex $lines end]
-} -result {{.subckt avd_n1 VD VSS GN VDDA} 22 {XM1 VD GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=0.5} {.ends avd_n1}}
+test writers-1 {one kit device with the finger count as m, in the port order of the layout} -body {
+    split [writers::array_subckt n avd_n1 [counts::read [case counts_good.counts]]] \n
+} -result {{.subckt avd_n1 VD VSS GN VDDA} {XM1 VD GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=0.5 m=22} {.ends avd_n1}}
 test writers-2 {P1 sits in its own well} -body {
+    lindex [split [writers::array_subckt p avd_p1 [counts::read [case counts_good.counts]]] \n] 1
+} -result {XM1 VD GP VOUT VNW sky130_fd_pr__pfet_g5v0d10v5 W=50 L=0.5 m=38}
+test writers-3 {the multiplier sits on the kit device alone} -body {
     set text [writers::array_subckt p avd_p1 [counts::read [case counts_good.counts]]]
-    set lines [split $text \n]
-    list [lindex $lines 0] [llength [lsearch -all $lines XM*]] [lindex $lines 1]
-} -result {{.subckt avd_p1 VD VOUT GP VNW VSS} 38 {XM1 VD GP VOUT VNW sky130_fd_pr__pfet_g5v0d10v5 W=50 L=0.5}}
-test writers-3 {no multiplier on any instance} -body {
-    regexp -nocase {\mm\s*=} [writers::array_subckt p avd_p1 [counts::read [case counts_good.counts]]]
-} -result 0
+    list [regexp -all -nocase {\mm\s*=} $text] [regexp -all -line {^X.* sky130_fd_pr__pfet_g5v0d10v5 .*m=38$} $text]
+} -result {1 1}
 # writers from a sizing
 proc write_outputs {sizing name} {
     set folder [file join $::root build tests writers $name]
@@ -101,8 +98,8 @@ test writers-4 {a sizing writes counts, start points, report and both netlists} 
     set counts [counts::expected [folder_file small sizer avd.counts]]
     set netlist [split [read [set channel [open [folder_file small netlist avd_p1.spice]]]][close $channel] \n]
     list $status $count [dict get $counts N1 fingers] [dict get $counts P1 fingers] \
-        [llength [lsearch -all $netlist XM*]]
-} -result {0 7 42 45 45}
+        [lindex $netlist 3]
+} -result {0 7 42 45 {XM1 VD GP VOUT VNW sky130_fd_pr__pfet_g5v0d10v5 W=50 L=0.5 m=45}}
 test writers-5 {the start points keep every row of the sizing} -body {
     lrange [dict get [dictfile::read [folder_file small sizer avd.start]] rows] 0 end
 } -result {{load_500 tt 42 45 3.590607 1.858229} {load_160 tt 42 45 3.276576 1.757423}}
