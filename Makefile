@@ -15,6 +15,8 @@ OUTPUTS = $(COUNTS) build/sizer/avd.start build/sizer/avd_report.md
 NETLISTS = build/netlist/avd_n1.spice build/netlist/avd_p1.spice
 LAYOUTS = build/mag/avd_n1.mag build/mag/avd_p1.mag build/mag/avd_nfinger.mag build/mag/avd_pfinger.mag
 GDS = build/gds/avd_n1.gds build/gds/avd_p1.gds
+LOAD_SOURCES = bench/load.tcl bench/load.sp bench/steady.tcl bench/load_measure.tcl $(wildcard netlist/*.spice)
+SAMPLE_START = build/bench/mc_start/load_500.dict
 RON_SCHEMATIC = build/sizer/ron_schematic.dict
 POWER_PATH = build/sizer/power_path.dict
 
@@ -49,8 +51,16 @@ check-guard: $(COUNTS) $(GDS)
 unit:
 	tclsh tests/all.tcl
 
-signoff: all
-	signoff run signoff/avd.toml
+# The mismatch samples of load_500 start from its solution at tt, which the
+# tt run of the same bench writes; this run makes it before sign-off.
+$(SAMPLE_START): $(OUTPUTS) $(NETLISTS) $(LOAD_SOURCES) signoff/avd.toml
+	mkdir -p build/bench/mc_start
+	signoff sim signoff/avd.toml load_500 --corner tt --schematic --samples 0 > build/bench/load_500_tt.out 2>&1 \
+		|| { cat build/bench/load_500_tt.out; exit 1; }
+	cp build/bench/solutions/load_500_tt.dict $@
+
+signoff: all $(SAMPLE_START)
+	signoff run signoff/avd.toml; status=$$?; tclsh bench/run_times.tcl build/signoff/avd/spec; exit $$status
 
 # each predicted figure against its own run; the extracted Ron comes from sign-off
 $(RON_SCHEMATIC): $(SIZING) $(NETLISTS) bench/ron.sp signoff/avd.toml sizer/measure_ron.tcl
