@@ -27,10 +27,12 @@ Rl vout load {r_load}
 Vmload load 0 0
 
 * Newton corrections of V_CIN and VOUT, injected as charge from 1 to 3 ns
-* into a cycle; bench/load.tcl alters the amplitudes (A) while the run stands
+* into a cycle; bench/load.tcl alters the amplitudes (A) while the run stands.
+* The pulse is a triangle, because a step of current through C_IN restarts
+* the integration and leaves a fixed error in the pin charges of a cycle.
 Vinj_cin inj_cin 0 0
 Vinj_cl inj_cl 0 0
-Vinj_gate inj_gate 0 pulse(0 1 1n 0.1n 0.1n 1.8n {1/fin})
+Vinj_gate inj_gate 0 pulse(0 1 1n 1n 1n 0 {1/fin})
 Binj_cin vin vd_c I = v(inj_cin)*v(inj_gate)
 Binj_cl 0 vout I = v(inj_cl)*v(inj_gate)
 

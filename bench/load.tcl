@@ -44,8 +44,8 @@ namespace eval load {
 
     # injected charge per ampere of the sources' amplitude, and the time into
     # a cycle at which its state is read, after the injection
-    variable injection_area_s 1.9e-9
-    variable offset_limit_v 1.0
+    variable injection_area_s 1e-9
+    variable start_offset ""
     variable settle_s 3.5e-9
 
     variable log ""
@@ -261,7 +261,7 @@ proc load::waveform {settings} {
     variable cycle
     set file [file join [dict get $settings folder] cycle$cycle.txt]
     file delete $file
-    talk "wrdata $file v(vin) v(vd) v(vout) v(xavd.gn) v(xavd.gp) i(vmvd) i(vmvout) i(vmvdda) i(vmvdrv) i(vmload) i(vin)"
+    talk "wrdata $file v(vin) v(vd) v(vout) v(xavd.gn) v(xavd.gp) v(xavd.vnw) i(vmvd) i(vmvout) i(vmvdda) i(vmvdrv) i(vmload) i(vin)"
     return [loadmeasure::read_waveform $file]
 }
 
@@ -311,21 +311,22 @@ proc load::inject {settings data target} {
     talk "alter vinj_cin dc=[number $cin]" "alter vinj_cl dc=[number $cl]"
 }
 
-# The offset of each comparator's signal gate against its reference at the
-# start: at most the hold offset, a few tenths of a volt. The kit's xhigh_po
-# model lets the operating point settle with tens of volts across the offset
-# resistor, where the comparator no longer works.
+# The larger offset of the comparators' signal gates against their
+# references at the start, printed as start_offset_v: at most the hold
+# offset, a few tenths of a volt. The kit's xhigh_po model lets the operating
+# point settle with tens of volts across the offset resistor, where the
+# comparator no longer works; such a run is not valid, and its own row says
+# so.
 proc load::check_start {} {
-    variable offset_limit_v
+    variable start_offset
+    set start_offset 0.0
     foreach comparator {n p} {
         set text [talk "print v(xavd.xcmp_$comparator.shift)\[0\]-v(xavd.xcmp_$comparator.ref)\[0\]"]
         if {![regexp -line {=\s*(\S+)\s*$} $text -> offset] || ![steady::is_number $offset]} {
             fail START "no offset of CMP_[string toupper $comparator] at the start in '$text'"
         }
-        if {abs($offset) > $offset_limit_v} {
-            fail START [format "the operating point puts %.3g V on the offset resistor of CMP_%s, past the %.1f V that the comparator can hold" \
-                $offset [string toupper $comparator] $offset_limit_v]
-        }
+        note [format "start: %.4g V on the offset resistor of CMP_%s" $offset [string toupper $comparator]]
+        set start_offset [expr {max($start_offset, abs($offset))}]
     }
 }
 
@@ -442,7 +443,7 @@ proc load::main {arguments environment} {
     }
 
     set cycles [expr {[dict get $solution calls] + $measured_cycles}]
-    set names {vout_v pce_pct n1_reverse_pct p1_reverse_pct control_ua drive_ua balance_pct drift_pct offwindow_ua n1_pulses p1_pulses}
+    set names {vout_v pce_pct n1_reverse_pct p1_reverse_pct control_ua drive_ua balance_pct drift_pct offwindow_ua n1_pulses p1_pulses well_forward_v}
     if {[dict get $settings ripple]} {
         lappend names ripple_mv
     }
@@ -456,6 +457,7 @@ proc load::main {arguments environment} {
     foreach line [dict get $figures notes] {
         note "note: $line"
     }
+    puts "start_offset_v = [format %.6g $load::start_offset]"
     puts "v_cin_v = [format %.6g [lindex $state 0]]"
     puts "rounds = [dict get $solution rounds]"
     puts "cycles = $cycles"

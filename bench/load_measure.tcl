@@ -18,6 +18,7 @@ namespace eval loadmeasure {
         v(vout) vout
         v(xavd.gn) gn
         v(xavd.gp) gp
+        v(xavd.vnw) vnw
         i(vmvd) vd_pin
         i(vmvout) vout_pin
         i(vmvdda) vdda
@@ -388,10 +389,28 @@ proc loadmeasure::figures {data settings cycles} {
     dict set result pce_pct [expr {100.0 * $delivered / ($source - $change)}]
     dict set result drift_pct [expr {100.0 * abs($change) / $source}]
 
+    # balance of each cycle, so that a long pulse in one cycle and a short
+    # one in the next do not cancel
     lassign [imbalance $data $begin $finish] cin cl
-    dict set result balance_pct [expr {max(abs($cin), abs($cl))}]
+    set balance 0.0
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        set from [expr {$begin + $cycle * $period}]
+        foreach value [imbalance $data $from [expr {$from + $period}]] {
+            set balance [expr {max($balance, abs($value))}]
+        }
+    }
+    dict set result balance_pct $balance
     dict set result cin_pct $cin
     dict set result cl_pct $cl
+
+    # the largest forward bias of P1's drain or source on its well
+    set forward -Inf
+    foreach time [dict get $data time] vd [dict get $data vd] vout [dict get $data vout] vnw [dict get $data vnw] {
+        if {$time >= $begin && $time <= $finish} {
+            set forward [expr {max($forward, $vd - $vnw, $vout - $vnw)}]
+        }
+    }
+    dict set result well_forward_v $forward
     dict set result control_ua [expr {1e6 * [integrate $data vdda $begin $finish] / $span}]
     dict set result drive_ua [expr {1e6 * [integrate $data vdrv $begin $finish] / $span}]
 

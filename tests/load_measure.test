@@ -23,6 +23,7 @@ set defaults {
     vout {0 3.6 200 3.6}
     gn {0 0 62 0 66 3.6 74 3.6 78 0 162 0 166 3.6 174 3.6 178 0 200 0}
     gp {0 3.6 12 3.6 16 0 24 0 28 3.6 112 3.6 116 0 124 0 128 3.6 200 3.6}
+    vnw {0 3.6 200 3.6}
     p1_peak 0.21875
     n1_peak 0.21875
     vdda 0.25e-3
@@ -49,7 +50,7 @@ proc synthetic {{changes {}} {extra {}}} {
     set p [dict merge $::defaults $changes]
     dict with p {}
     set parts [dict create \
-        vin [list $vin] vd [list $vd] vout [list $vout] gn [list $gn] gp [list $gp] \
+        vin [list $vin] vd [list $vd] vout [list $vout] gn [list $gn] gp [list $gp] vnw [list $vnw] \
         vdda [list [list 0 $vdda 200 $vdda]] vdrv [list [list 0 $vdrv 200 $vdrv]] \
         load [list [list 0 $load 200 $load]] source [list [list 0 [expr {-$source}] 200 [expr {-$source}]]] \
         vout_pin {} vd_pin {}]
@@ -282,7 +283,7 @@ test load-27 {a time that repeats fails} -body {
 
 test load-28 {a short line fails} -body {
     fails {loadmeasure::read_waveform [case load/short_line.txt]}
-} -match glob -result {{LOADMEASURE WAVEFORM} {*line 3 has 10 values, not 12}}
+} -match glob -result {{LOADMEASURE WAVEFORM} {*line 3 has 11 values, not 13}}
 
 # figures that cannot be taken
 test load-29 {two cycles of waveform asked for three fails} -body {
@@ -388,3 +389,22 @@ test load-46 {a mismatch sample without a solution at tt fails} -body {
 } -match glob -result {{LOAD START} {a mismatch sample starts from the solution at tt*}}
 
 cleanupTests
+
+# forward bias of P1's junctions on its well
+test load-47 {the well lags VD by 2 V at the peak of VD} -body {
+    check [figures {} {} {period 100e-9 c_in 100e-9 c_load 1e-6}] {well_forward_v 2.0}
+} -result ok
+test load-48 {a well above VD and VOUT puts no junction forward} -body {
+    check [figures {vnw {0 6.0 200 6.0}} {} {period 100e-9 c_in 100e-9 c_load 1e-6}] {well_forward_v -0.4}
+} -result ok
+
+# balance per cycle
+test load-49 {an imbalance that alternates between the cycles still counts} -body {
+    # P1 passes 43.75 pC more in the first cycle and as much less in the
+    # second, 5.47% of the 0.8 nC load charge, so the sum over both cycles
+    # balances while each cycle does not
+    set extra [list vout_pin {16 0 20 0.0109375 24 0 116 0 120 -0.0109375 124 0} \
+        vd_pin {16 0 20 0.0109375 24 0 116 0 120 -0.0109375 124 0}]
+    set result [figures {} $extra {period 100e-9 c_in 100e-9 c_load 1e-6}]
+    list [format %.4f [dict get $result balance_pct]] [format %.4f [dict get $result cin_pct]]
+} -result {5.4688 0.0000}
