@@ -32,7 +32,7 @@ Vmload load 0 0
 * the integration and leaves a fixed error in the pin charges of a cycle.
 Vinj_cin inj_cin 0 0
 Vinj_cl inj_cl 0 0
-Vinj_gate inj_gate 0 pulse(0 1 1n 1n 1n 0 {1/fin})
+Vinj_gate inj_gate 0 pulse(0 1 1n 1n 1n 1p {1/fin})
 Binj_cin vin vd_c I = v(inj_cin)*v(inj_gate)
 Binj_cl 0 vout I = v(inj_cl)*v(inj_gate)
 
@@ -54,7 +54,7 @@ Binj_cl 0 vout I = v(inj_cl)*v(inj_gate)
 * pulse fall differently. At 1e-4 it moves smoothly, which the Newton rounds
 * need, at about twice the cost of a cycle. The trapezoidal rule then stopped
 * on a timestep too small at 160 ohm at both hot corners, so we take gear.
-* Its steps make the integral of the VD pin current differ from the change of
-* charge on C_IN by about 0.3% of the load charge.
+* With it the integral of the VD pin current over a cycle differs from the
+* change of charge on C_IN by about 0.04% of the load charge at 1 mA.
 .options reltol=1e-4 method=gear
 .end

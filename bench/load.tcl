@@ -44,7 +44,7 @@ namespace eval load {
 
     # injected charge per ampere of the sources' amplitude, and the time into
     # a cycle at which its state is read, after the injection
-    variable injection_area_s 1e-9
+    variable injection_area_s 1.001e-9
     variable start_offset ""
     variable settle_s 3.5e-9
 
