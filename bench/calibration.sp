@@ -33,8 +33,10 @@ Xdrvp cmp_p cal su sub 0 vdda_cmp vdrv vnw gp avd_drv_p
 Xp1 vd vout gp vnw 0 avd_p1
 
 .control
-let stop_time = 5.2*period
-tran 50p $&stop_time 0 50p
+* A maximum step of 75 ps moves every settling time by 19.1 ps at most
+* against 50 ps, and 100 ps would move the CTL lines by up to 29 ps.
+let stop_time = 5.05*period
+tran 75p $&stop_time 0 75p
 let supply = v(vdda)[0]
 let high = 0.9*supply
 let low = 0.1*supply
@@ -97,6 +99,7 @@ echo "divider_fall_delay_ns = $&divider_fall_delay_ns"
 * every line must rise after the rising VIN crossing and fall after the falling one.
 * A figure is named by the VIN crossing, so ctl0_rise_ns is the fall of CTL0.
 compose mirrored values 0 1 0 1 0
+let sample = vector(length(time))
 let index = 0
 let swing_pct = 100
 let settle_ns = 0
@@ -128,8 +131,8 @@ foreach line cal ctl0 ctl1 ctl2 ctl3
     let next = up + period
 
 *   rise: the last sample under 90% in the half cycle, then the crossing just
-*   after it; the search starts 1 ps early, because ngspice misses a crossing
-*   in the first step after td
+*   after it, interpolated here because meas with td close before a crossing
+*   returns a wrong time or the next crossing
     let stop = down - 20p
     meas tran end_level find y at=$&stop
     let late = vecmax((y lt high)*(time gt up)*(time lt down)*time)
@@ -138,16 +141,16 @@ foreach line cal ctl0 ctl1 ctl2 ctl3
       let rise_found = 0
     else
       if late > 0
-        let start = late - 1e-12
-        meas tran crossing when y=$&high rise=1 td=$&start
+        let last = late
       else
-        if before > 0
-          let start = before - 1e-12
-          meas tran crossing when y=$&high rise=1 td=$&start
-        else
-          let rise_found = 0
-          let crossing = up
-        end
+        let last = before
+      end
+      if last > 0
+        let k = vecmax((time le last)*sample)
+        let crossing = time[k] + (high - y[k])*(time[k+1] - time[k])/(y[k+1] - y[k])
+      else
+        let rise_found = 0
+        let crossing = up
       end
       let settle = crossing - up
       if settle > worst_rise
@@ -164,16 +167,16 @@ foreach line cal ctl0 ctl1 ctl2 ctl3
       let fall_found = 0
     else
       if late > 0
-        let start = late - 1e-12
-        meas tran crossing when y=$&low fall=1 td=$&start
+        let last = late
       else
-        if before > 0
-          let start = before - 1e-12
-          meas tran crossing when y=$&low fall=1 td=$&start
-        else
-          let fall_found = 0
-          let crossing = down
-        end
+        let last = before
+      end
+      if last > 0
+        let k = vecmax((time le last)*sample)
+        let crossing = time[k] + (low - y[k])*(time[k+1] - time[k])/(y[k+1] - y[k])
+      else
+        let fall_found = 0
+        let crossing = down
       end
       let settle = crossing - down
       if settle > worst_fall

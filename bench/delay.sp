@@ -3,8 +3,8 @@
 * VDDA and VDRV come from vdda (signoff's at sets it). The corner's fin sets
 * the sine segments, whose slope at the nominal trip points is the design's
 * 93 mV/ns (a 2 V sine 0.3 V short of its peak).
-* A maximum step of 50 ps gives the delays of 20 ps within 10 ps at a third
-* of the cost.
+* A maximum step of 100 ps moves no delay or gate edge by more than 16 ps
+* from 50 ps, and no trip point by 0.1 mV, at about half the cost.
 .param vdda=3.4
 .param w0={2*3.14159265*fin}
 .option num_threads=1
@@ -62,7 +62,7 @@ Xdrvp cmp_p cal_p su sub 0 vdda_p vdrv_p vnw gp avd_drv_p
 Xp1 vd_p vout gp vnw 0 avd_p1
 
 .control
-tran 50p 920n 0 50p
+tran 100p 920n 0 100p
 let half = 0.5*v(vdda_n)[0]
 let lo = 0.1*v(vdda_n)[0]
 let hi = 0.9*v(vdda_n)[0]
