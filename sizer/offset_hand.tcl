@@ -69,7 +69,7 @@ echo "gmbs_s = $&gmbs"
         resistor {XROFF of CMP_N carrying @CURRENT@ A, low end at @LOW@ V
 Ioff 0 top @CURRENT@
 Vlow bottom 0 @LOW@
-XROFF top bottom 0 sky130_fd_pr__res_xhigh_po_0p35 L=@OFFSET_L@
+XROFF top bottom 0 @OFFSET_MODEL@ L=@OFFSET_L@
 
 .control
 op
@@ -154,6 +154,12 @@ proc offsethand::sizes {path} {
             dict set result $device $key $value
         }
     }
+
+    # the offset resistor's width is in its model name
+    if {![regexp -line {^XROFF(?:\s+\S+){3}\s+(sky130_fd_pr__res_xhigh_po_\w+)\s} $text -> model]} {
+        fail NETLIST "XROFF in $path is not an xhigh_po resistor of the kit"
+    }
+    dict set result XROFF model $model
     return $result
 }
 
@@ -227,7 +233,7 @@ proc offsethand::input_device {sizes current source folder} {
 }
 
 proc offsethand::resistance {sizes current low folder} {
-    set values [list @CURRENT@ $current @LOW@ $low @OFFSET_L@ [dict get $sizes XROFF L]]
+    set values [list @CURRENT@ $current @LOW@ $low @OFFSET_L@ [dict get $sizes XROFF L] @OFFSET_MODEL@ [dict get $sizes XROFF model]]
     lassign [simulate resistor $values $folder] found log
     return [positive [figure $found resistance_ohm MEASURE $log] "resistance of XROFF" $log]
 }

@@ -244,7 +244,15 @@ proc netlist_case {name} {
 
 test sizes-good {the sizes of the hand check come from the netlist} -body {
     offsethand::sizes [netlist_case good]
-} -result {XMBN {W 2 L 1} XMIN {W 1 L 0.5} XROFF {L 6} XMOFFN {m 5} XMREFP {m 3}}
+} -result {XMBN {W 2 L 1} XMIN {W 1 L 0.5} XROFF {L 6 model sky130_fd_pr__res_xhigh_po_0p35} XMOFFN {m 5} XMREFP {m 3}}
+
+test sizes-wide {a wider offset resistor is read with its own model} -body {
+    dict get [offsethand::sizes [netlist_case wide]] XROFF
+} -result {L 20 model sky130_fd_pr__res_xhigh_po_1p41}
+
+test sizes-not-xhigh {an offset resistor of another kind fails} -body {
+    offsethand::sizes [netlist_case not_xhigh]
+} -returnCodes error -match glob -result {*XROFF*is not an xhigh_po resistor*}
 
 test sizes-missing-device {a netlist without the offset branch fails} -body {
     offsethand::sizes [netlist_case no_offset]
