@@ -33,13 +33,16 @@ namespace eval load {
     variable max_step_s 0.5e-9
 
     # Caps by count: cycles of the Newton rounds, then the measured cycles. A
-    # corner's first round adds one perturbed cycle for each coordinate, and
-    # takes its Jacobian from them; a mismatch sample starts with the
-    # Jacobian of the solution at tt.
+    # corner starts with the sizing tool's Jacobian and a mismatch sample with
+    # that of the solution at tt. A first round with one perturbed cycle for
+    # each coordinate, which steady::solve can take, was tried and dropped:
+    # at the start point the charge of N1 is far flatter than near the
+    # solution, so at 160 ohm and -40 C the rounds ended 4 to 27% off, where
+    # the tool's Jacobian ended within 3%.
     variable measured_cycles 2
     variable corner_cycles 6
     variable sample_cycles 4
-    variable perturbation_v 0.004
+    variable perturbation_v ""
     variable tolerance_pct 0.25
 
     # injected charge per ampere of the sources' amplitude, and the time into
@@ -390,7 +393,7 @@ proc load::main {arguments environment} {
         set begin [start $settings]
         set sample [expr {[dict get $settings seed] ne ""}]
         set calls [expr {$sample ? $sample_cycles : $corner_cycles}]
-        set perturbation [expr {$sample ? "" : $perturbation_v}]
+        set perturbation $perturbation_v
         note "[dict get $settings bench] at [dict get $settings corner], seed '[dict get $settings seed]', from [dict get $begin from]: state {[dict get $begin state]}, Jacobian {[dict get $begin jacobian]}"
 
         set deck [file join $folder load.sp]
