@@ -65,11 +65,17 @@ section of the architecture that now carries each fix is given in parentheses.
        charge imbalances of C_IN and C_L. balance_pct (1%) and drift_pct (2%)
        are printed on every run and held by rows of ours rather than turned
        into failed measures (Power path, Netlists and testbenches).
-     - The sizing tool writes the start points (build/sizer/avd.start, 170
-       rows). The power-path testbench of the tool solves its own periodic
-       state by Newton rounds on the same two charges, with tcltest cases on
-       a linear two-capacitor map. The load_500 testbench and its case
-       started 60 mV off are not built yet.
+     - The load testbenches find the periodic state by Newton rounds of one
+       cycle each on the net charges of C_IN and C_L, from the sizing tool's
+       start point and Jacobian, at most six cycles of rounds and two
+       measured cycles at a corner (design note The doubler as a whole).
+       tests/steady.test solves a linear two-capacitor case within its cap
+       and a model doubler started 60 mV off along the transfer mode, whose
+       imbalance at the start is about 133% of the load charge and under 1%
+       after the rounds. balance_pct and drift_pct rows hold every corner
+       of all three load testbenches and the 40 mismatch samples. The long
+       run of load_500 at tt is compared with the short testbench in the
+       design note.
    * - R4
      - high
      - The reverse budget (2% for 1 ns late) was worked for P1 at 5 ohm. The
@@ -80,12 +86,10 @@ section of the architecture that now carries each fix is given in parentheses.
        constrains the widths to keep each at 3% or less. The late residual of
        N1 at its lowest-Ron corner is 0.75 ns or less (Budgets, The sizing
        tool).
-     - The engine predicts the reverse charge per switch and corner and
-       bounds it at 3%, with tcltest cases just over the bound at the first
-       and the last corner. The prediction check holds it within 1.5 points
-       of the power-path testbench at tt and ss_hot. The load_500 testbench,
-       with reverse_n1 at ss_cold and ff_cold and reverse_n1_mc, is not
-       built yet.
+     - reverse_n1 and reverse_p1 hold on the schematic at all five corners
+       and over 40 mismatch samples at tt (load_500), with the figures in
+       the design note The doubler as a whole. The engine's prediction is
+       not yet compared with them (unbuilt:sizer:predictions).
    * - R5
      - medium
      - The reference input of CMP_P drew its bias from VOUT. control_ua missed
@@ -94,12 +98,11 @@ section of the architecture that now carries each fix is given in parentheses.
      - The reference input of CMP_P sits on VDDA, and the signal inputs of the
        comparators draw at most 15 uA from VD. offwindow_ua is printed and held
        by a row of ours (Power path, Netlists and testbenches).
-     - The reference input of CMP_P is a diode on VDDA in netlist/avd_cmp_p.
-       The delay testbench holds the current drawn from VD by each
-       comparator to 15 uA with the switch open and closed (rows vd_input_n1
-       and vd_input_p1, five corners, VDDA = 3.0 and 4.0 V). The load_500
-       testbench will bring the offwindow_ua row and the run that compares
-       the comparator currents with control_ua.
+     - The reference input of CMP_P is a diode on VDDA. vd_input_n1 and
+       vd_input_p1 (delay testbench) hold each signal input to 15 uA, and
+       offwindow_500, offwindow_160 and offwindow_light hold the off-window
+       current of each switch to 15 uA at all five corners, over its off time
+       between two pulses at equal VD (design note The doubler as a whole).
    * - R6
      - high
      - The startup bench was priced at 3 core-minutes, about a tenth of what its
@@ -219,13 +222,9 @@ as well.
      - A latch in each driver is set by its switch's first turn-off and
        cleared by the CAL edge that opens the switch's next conduction half
        cycle (Comparators).
-     - The latch is built in each driver, set by the switch's first
-       turn-off and cleared by the falling (N1) or rising (P1) edge of CAL.
-       The delay testbench relies on it: its slow turn-on ramp closes and
-       reopens the switch once, and the latch holds it open until CAL clears
-       it. The calibration testbench prints the gate pulses per cycle. The
-       rows light_n1_pulses and light_p1_pulses (load_light) wait on
-       signoff/pending for the load testbench.
+     - The latch is built in each driver. load_light (1 mA) holds
+       n1_pulses and p1_pulses at exactly 1 at all five corners, and
+       load_500 and load_160 do the same.
    * - R13
      - high
      - V_on was held 200 mV under the passive output at 500 ohm only. At
@@ -235,12 +234,13 @@ as well.
        of the link into 160 ohm. No bench started into 160 ohm.
      - V_on is held 200 mV under the passive plateau at 160 ohm at every
        corner, and the sizing tool reports that margin (Start-up).
-     - Not built yet. The rows startup_160_handovers, startup_160_lift and
-       relink_160_handovers (tt and ss_hot) are in signoff/avd.toml and wait
-       on signoff/pending. The passive plateau of our own arrays was run with
-       bench/passive.sp, and it lies well below the architecture's table (see below),
-       which makes this case worse. That stands on signoff/pending as
-       miss:avd:passive_plateau.
+     - Partly built. The detector keeps V_on 56 to 94 mV under the bounds
+       that the architecture's table of the compensated plateau sets at
+       160 ohm, at all five corners (bench/detector.sp, detector_hysteresis
+       and startup_current rows). The plateau of our own netlist and the
+       start-up testbenches come with the start-up issue, so
+       startup_160_handovers, startup_160_lift and relink_160_handovers stay
+       on signoff/pending.
    * - R14
      - high
      - The steady-state solver balanced P1's charge against the load charge
@@ -250,10 +250,12 @@ as well.
      - The C_L imbalance is P1's charge less the load, VDDA and VDRV charges,
        and balance_pct and drift_pct are magnitudes (Netlists and
        testbenches).
-     - Not built yet. The rows balance_500 (1%) and drift_500 (2%) are in
-       signoff/avd.toml and wait on signoff/pending for the load bench and
-       its solver. signoff fails a figure that meets a lone maximum only by
-       being negative, so a signed drift of -8% cannot pass drift_500 either.
+     - The C_L imbalance is the VOUT pin less the load, VDDA and VDRV
+       charges (bench/load_measure.tcl). tests/steady.test shows on a model
+       doubler that counting a VDDA and VDRV current of 0.65 mA puts VOUT
+       lower, and that the state found without it drains C_L by that
+       current; tests/load_measure.test holds the imbalance to a hand
+       calculation with those currents. drift_pct is a magnitude.
    * - R6, measured
      - high
      - The extracted N1 and P1 arrays alone (60 devices, 2,934 resistors,
@@ -343,9 +345,10 @@ architecture in one pass, by reading only. Five faults could be shown.
        steady state and voids its run.
      - Both balances use net charges, read from the VD pin for C_IN and from
        the VOUT pin less the load, VDDA and VDRV charges for C_L.
-     - Not built yet. It comes with the solver of the load bench, together
-       with a mismatch sample near the limit whose balance_pct must stay
-       under 1%.
+     - Both balances use net pin charges. tests/steady.test closes the
+       balance of a model doubler with 5% reverse charge on N1 and 0.5% on
+       P1, where forward charges alone would read about 4.9%. The 40
+       mismatch samples of load_500 hold balance_500_mc.
    * - R17
      - medium
      - startup_160.final_v was held at 3.0 V, but at ss and 100 C the active
@@ -373,7 +376,8 @@ architecture in one pass, by reading only. Five faults could be shown.
        neither pulses nor offwindow_ua, so a clean build would fail CI on a
        missing figure.
      - load_160 prints n1_pulses, p1_pulses and offwindow_ua.
-     - Not built yet. It comes with the load_160 bench.
+     - load_160 prints n1_pulses, p1_pulses and offwindow_ua, held by
+       pulses_n1_160, pulses_p1_160 and offwindow_160 at all five corners.
 
 Fourth round
 ------------
@@ -551,9 +555,10 @@ numbers are the review's own, not runs of the repository.
        own window only, from the start of its closing edge to 1 ns after the
        end of its opening edge, so that the engine need model only that
        switch's conduction and edges.
-     - Open. The load testbenches are not built, and the architecture's
-       definition is not ours to change, so the case stands on
-       signoff/pending as miss:avd:reverse_pin_window.
+     - Built: each switch's forward and reverse charges are integrated from
+       the pin currents over its own window, from the start of its closing
+       edge to 1 ns after the end of its opening edge, and
+       miss:avd:reverse_pin_window is gone from signoff/pending.
    * - V2
      - medium
      - By the VOUT pin, P1's back charge comes at its closing (1.1 to 2.3 pC)

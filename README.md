@@ -6,6 +6,8 @@ A sizing tool in plain Tcl chooses the switch widths. It writes gm/ID and Ron ta
 
 The comparators CMP_N and CMP_P, the gate drivers of N1 and P1 and the calibration comparator CMP_CAL with its CTL lines are hand-written SPICE in netlist/, of kit devices only, and are not drawn yet. The delay testbench drives each comparator and its driver into its real switch array with VD on sine segments of the design's slope, and prints both delays of each switch, the trip points in each state, the current drawn from VD and the supply currents. The calibration testbench runs CMP_CAL on a 2 V, 13.56 MHz VIN with both comparators and drivers on its lines, and prints the settling of every line and the control current. The design note "Comparators, drivers and the calibration comparator" in doc/ describes them.
 
+The doubler as a whole is the subcircuit avd in netlist/avd.spice: both arrays, the comparators, drivers and CMP_CAL, the start-up cell (detector and the compensated bias of both switch gates), the gate keepers and the well switch of P1. It is not drawn yet, so its rows hold on the schematic. The load testbenches load_500, load_160 and load_light run it at 500 ohm, 160 ohm and 1 mA with C_IN = 100 nF and C_L = 1 uF, and find the periodic steady state by Newton rounds of one simulated cycle each on one continuous transient (bench/load.tcl, which signoff runs as a command). The detector testbench ramps VDDA and prints the start-up thresholds. The design note "The doubler as a whole" in doc/ describes the doubler, the method and the figures.
+
 ## Commands
 
 ```
@@ -13,7 +15,7 @@ make         # tables, sizing, netlists, counts, layouts and GDS from spec/avd.s
 make test    # the tcltest suites, the guard ring check, signoff run signoff/avd.toml, then the prediction check
 ```
 
-`make SPEC=other.spec` builds from another spec file. `make tables` writes only the tables (build/tables, one ngspice run per deck, `JOBS` of them side by side, all cores by default), `make check-guard` runs the guard ring check alone, and `make predictions` runs sign-off, the ron and power-path testbenches and the prediction check, which writes build/sizer/avd_check.md. After sign-off, `make test` also compares the early-turn-off offset that the delay testbench measures for CMP_N at tt with a hand calculation (tests/offset_hand.test). CI runs `.ci/run`, which installs what is missing, checks the tools and calls `make test`.
+`make SPEC=other.spec` builds from another spec file. Before sign-off, `make test` runs load_500 once at tt (`signoff sim`), whose solution the 40 mismatch samples of load_500 start from (build/bench/mc_start), and after sign-off it prints the wall time of every testbench run, with the cycles and transient core-seconds of the load testbenches (bench/run_times.tcl). `make tables` writes only the tables (build/tables, one ngspice run per deck, `JOBS` of them side by side, all cores by default), `make check-guard` runs the guard ring check alone, and `make predictions` runs sign-off, the ron and power-path testbenches and the prediction check, which writes build/sizer/avd_check.md. After sign-off, `make test` also compares the early-turn-off offset that the delay testbench measures for CMP_N at tt with a hand calculation (tests/offset_hand.test). CI runs `.ci/run`, which installs what is missing, checks the tools and calls `make test`.
 
 ## Tools
 
@@ -26,12 +28,13 @@ make test    # the tcltest suites, the guard ring check, signoff run signoff/avd
 | tclsh 8.6 with tcllib and tcltest | sizing tool and tests |
 | signoff | the project's sign-off |
 | GNU make | the build |
+| stdbuf (GNU coreutils) | line-buffered ngspice output for the load testbenches' pipe |
 
-The process kit is sky130A under `$PDK_ROOT`, which must be set, as must `$PYTHON_EXE`. On Debian, .ci/run installs the packages tcl, tcllib and make when they are missing. The EDA tools are not Debian packages here, so .ci/run only checks that they are on PATH and stops with a message naming the one that is missing.
+The process kit is sky130A under `$PDK_ROOT`, which must be set, as must `$PYTHON_EXE`. On Debian, .ci/run installs the packages tcl, tcllib, make and coreutils when they are missing. The EDA tools are not Debian packages here, so .ci/run only checks that they are on PATH and stops with a message naming the one that is missing.
 
 ## Sign-off
 
-`signoff run signoff/avd.toml` checks the design against the limits in signoff/avd.limits.toml, which are copied unchanged from the project's lock. Items that are not built or not met yet stand on signoff/pending with their reasons, and CI prints that list. Only a run whose last line is SIGNOFF PASS is signed off. A test case of ours that fails stays in and stands on signoff/pending as a row miss:AREA:CASE with its reason. tests/all.tcl and the prediction check count such a case as a listed miss, and they fail when a listed case passes, so that its row goes. At present the verdict is SIGNOFF OPEN, because the doubler as a whole, its testbenches and most of its cells are still on signoff/pending.
+`signoff run signoff/avd.toml` checks the design against the limits in signoff/avd.limits.toml, which are copied unchanged from the project's lock. Items that are not built or not met yet stand on signoff/pending with their reasons, and CI prints that list. Only a run whose last line is SIGNOFF PASS is signed off. A test case of ours that fails stays in and stands on signoff/pending as a row miss:AREA:CASE with its reason. tests/all.tcl and the prediction check count such a case as a listed miss, and they fail when a listed case passes, so that its row goes. At present the verdict is SIGNOFF OPEN, because no cell but the two arrays is drawn, the start-up testbenches are not built, and one own row (balance_160 at ff and -40 C) is not met; all of them stand on signoff/pending.
 
 ## Folders
 
@@ -39,8 +42,8 @@ The process kit is sky130A under `$PDK_ROOT`, which must be set, as must `$PYTHO
 |---|---|
 | spec/ | the spec file of the doubler |
 | sizer/ | the sizing tool: table generator, engine, writers, the power-path driver and the prediction check |
-| netlist/ | hand-written SPICE of the comparators, drivers and the calibration comparator |
-| bench/ | ngspice testbenches, among them the power path of the sizing tool, the delay and the calibration testbenches |
+| netlist/ | hand-written SPICE of the doubler avd and every cell but the arrays |
+| bench/ | ngspice testbenches (the power path of the sizing tool, delay, calibration, detector), and the load testbenches with their steady-state solver and measurement in Tcl |
 | mag/ | the finger cells, painted by a Magic Tcl script |
 | layout/ | Magic Tcl tiling scripts |
 | checks/ | the guard ring check |
