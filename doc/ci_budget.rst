@@ -219,3 +219,54 @@ and the drivers 34 and 40), so the block will hold about 350 with the 87
 switch fingers. Their devices are small and carry no strap network, so the
 per-cycle cost should grow far less than the count, but it has not been
 measured.
+
+The doubler's testbenches
+-------------------------
+
+The load testbenches run on the schematic, because the doubler is not drawn,
+while signoff runs the delay and calibration testbenches with the extracted
+N1 and P1 arrays, whose resistor network sets most of their cost. Each load
+run is one ngspice process on one thread, and its log gives the transient
+core-seconds. bench/run_times.tcl prints the wall time of every testbench
+run after sign-off, from the modification times of its deck and log, and
+adds the cycles and core-seconds of the load runs, so every CI log carries
+the table below.
+
+==================================  =====  =======  ============  ==========
+Testbench, CI run of commit 2bc7605  Runs   Cycles   Wall (s)      Core-s
+==================================  =====  =======  ============  ==========
+load_500, five corners               5      32       140           133
+load_500, 40 mismatch samples        40     238      1,144         1,029
+load_160, five corners               5      31       145           138
+load_light, five corners             5      28       127           121
+delay, five corners, three VDDA      15     -        1,264         -
+calibration, the same                15     -        973           -
+detector, five corners               5      -        14            -
+==================================  =====  =======  ============  ==========
+
+The run was ``.ci/run`` on a clean clone of main at 2bc7605, with an empty
+HOME, on the machine of 8 cores, while the long run of load_500 (a study,
+see the design note The doubler as a whole) held one more core. make test
+took 754 s, the spec check 491 s and the faults 80 s. A wall time counts
+the models' loading and the operating point; the core-seconds are the
+transient alone.
+
+The architecture counts 120 cycles for the corner runs of the three load
+testbenches and 240 for the 40 samples. The rounds stop as soon as both
+imbalances are within 0.25%, so the corner runs took 91 cycles and the
+samples 238. The faults tail_quarter and ctl1_ctl2_swap each run
+reverse_n1 on the schematic at five corners, 5 runs of at most 8 cycles,
+against the architecture's 80 cycles for both.
+
+A cycle costs 3.7 to 5.0 transient core-seconds in that run (4.3 on
+average), against the architecture's 1.0 for the extracted block, with
+eight runs side by side on eight cores. The deck runs at reltol = 1e-4 with
+gear integration, which the Newton rounds need (design note The doubler as a
+whole), at about twice the cost of a cycle at the default reltol. The delay and calibration
+testbenches now run at maximum steps of 100 and 75 ps, the largest at which
+no delay, edge or settling time moves by more than 20 ps against 50 ps (16
+and 19 ps at most). In a study run outside CI they took 42 core-minutes
+together on the extracted arrays, down from about 90 at 50 ps, which is
+still over the architecture's 20 core-minutes. On the schematic arrays they
+take about 10.
+

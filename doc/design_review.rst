@@ -720,3 +720,222 @@ changes the architecture.
        at the offsets of the design.
      - An operating point of both comparators at every corner and VDDA of
        1.6, 3.0 and 4.0 V; rows control_vdda and cal_settle.
+
+The architecture's fourth round
+-------------------------------
+
+The architecture's own review of its fourth round (the compensated gate
+bias, the CMP_CAL divider at one eighth and the budget of one cycle a Newton
+round) found five faults, B1 to B5. The rows below say what this project has
+built against each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - B1
+     - high
+     - Pass switches between bias nodes and the gates cannot pass a node a
+       threshold from their rail, so both gates follow VD and the passive
+       output stalls at 0.74 to 1.05 V at 160 ohm.
+     - The replica, its resistor and its capacitor sit on the switch gate,
+       and N2 and P2 switch the branches at their rail ends, with a small
+       PMOS on SUB holding P1's gate low.
+     - Built in netlist/avd_startup.spice as the architecture describes it
+       (design note The doubler as a whole). Its passive plateau is measured
+       by the start-up issue's passive testbench, not yet.
+   * - B2
+     - high
+     - With an equal-split divider CMP_CAL decides at VDDA / 2, where neither
+       pair has room for its tail at V_off.
+     - A divider at one eighth and a PMOS pair.
+     - Built in the comparators' issue (cal_swing at 1.6 V). Our detector's
+       lowest V_off is 1.585 V (ss and 100 C), near the 1.6 V at which
+       cal_swing holds, so the row must move to V_off with the start-up
+       issue (see D3 below).
+   * - B3
+     - medium
+     - Rounds of three runs each would take 1,820 cycles where the budget
+       holds 720.
+     - One cycle a round, from the sizing tool's Jacobian; at most eight
+       cycles a corner run and six a mismatch sample.
+     - bench/load.tcl: at most six cycles of rounds and two measured at a
+       corner, four and two for a sample, counted by calls of the solver
+       (tests/steady.test). The cycles of each run are in doc/ci_budget.rst.
+   * - B4
+     - medium
+     - The least V_on margin is at ss and -40 C, but startup_160 and
+       relink_160 ran at ss and 100 C.
+     - Run them at tt and ss and -40 C.
+     - Open with the start-up testbenches. With our detector the margins
+       are 56 to 94 mV against the architecture's table at every corner
+       (D8 below).
+   * - B5
+     - low
+     - A dead output drifts by more than 0.1% of its microvolts in 2 us, so
+       a doubler that never hands over runs to 102 us.
+     - Settling allows 0.1% or 1 mV, whichever is larger.
+     - Open with the start-up testbenches.
+
+Sixth round
+-----------
+
+Building the whole doubler brought three changes to the architecture and
+two findings: a detector of one sensing device behind a divider in place of
+N5 and P7, a third device in the well switch of P1 that ties the well to VD
+while P1 conducts, the load testbenches as built (one continuous transient
+with the Newton corrections injected as charge), a gap in the charge of a
+switch where its closing excess meets its turn-off trip, and the trip spread
+of the comparators under mismatch. A fresh review was given only the
+architecture and a note of these changes, worked cases by hand, in a
+behavioural model and with ngspice decks of its own (the detector rebuilt
+from the note, P1 with its well switch, the kit's diode in forward bias), and
+found fifteen faults. Its numbers are its own, not runs of the repository.
+What we did with each is in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix proposed
+     - What was done
+   * - D1
+     - high
+     - With the early-turn-off offset engaged as a step, a switch whose
+       closing excess is just under its trip opens a delay after closing and
+       one just over it waits for the falling excess. In our scan at 160 ohm
+       and tt the window of N1 fell from 8.9 to 4.1 ns and the C_IN
+       imbalance from +31% to -46% of the load charge between V_CIN of 1.705
+       and 1.710 V, so no periodic state existed. The review's model puts
+       the gap at 11 to 27 mA at tt, and P1 at 500 ohm near its own boundary
+       at every corner.
+     - Engage the offset through a ramp of about 1.5 to 2 ns; at 1 mA the
+       reverse charge then rises to 12 to 15% in the review's model.
+     - Both comparators engage their early-turn-off branch through an RC of
+       about 3 ns (xhigh_po of 19 um and an NMOS capacitor of 3/2 um on the
+       gate of the branch's switch). The same scan on the final netlist runs
+       from +26.2% to -35.9% between 1.725 and 1.770 V in even steps of 6 to
+       7.5% per 5 mV. Every load testbench now
+       balances at every corner but load_160 at ff and -40 C (2.79%, on
+       signoff/pending). N1's reverse charge at 1 mA rose from 1.0 to 1.4%
+       to 2.4 to 5.2%; no row holds it at 1 mA. The fourth round's E1 feared
+       that a ramp brings back a chop at tt and ff and -40 C; load_light,
+       load_500 and load_160 count one pulse a cycle at every corner.
+   * - D2
+     - medium
+     - The dither of D1 would keep start-up runs from settling on 10 nF, at
+       about 74 core-minutes more.
+     - Fix D1 first, then judge settling on longer means.
+     - D1 is fixed on the load testbenches; the start-up testbenches come
+       with the start-up issue.
+   * - D3
+     - medium
+     - V_off of our detector is 1.585 V at ss and 100 C and 1.587 V at ff and
+       100 C, under the 1.6 V at which the swing rows hold.
+     - Run the swing rows at 1.55 V at the hot corners.
+     - Open, for the start-up issue, which moves the swing rows to the lowest
+       V_off.
+   * - D4
+     - medium
+     - The well pumped by P1's rising gate drains into VOUT after P1 opens, 4
+       to 8 uA of P1's off-window figure.
+     - Open P1's off window once VNW is back at VOUT.
+     - Kept, measured: offwindow_ua is 4.6 to 11.5 uA at every corner and
+       load (limit 15 uA) in the CI run of commit 2bc7605, with the pumped
+       charge in it.
+   * - D5
+     - medium
+     - von_above_passive changes R1; with our detector V_on grows faster than
+       linearly with R1 (about 3.07 V at tt for 240 um).
+     - Patch R1 to 240 um.
+     - Open, for the start-up issue, which plants that fault.
+   * - D6
+     - medium
+     - A step of injected current through C_IN restarts the integration and
+       leaves a fixed error in a cycle's pin charge, up to 0.64% of the load
+       charge at 1 mA in the review's deck.
+     - Measure C dV, or smooth the injection.
+     - The injection is a triangle. The pin charge of C_IN then differs from
+       C_IN times the change of its voltage by 0.03 to 0.04% of the load
+       charge at 1 mA and tt, in the cycles without injection.
+   * - D7
+     - medium
+     - In short mode a trip offset matters only where it flips a switch into
+       long mode, so a trip sigma is not a timing sigma, and the budget line
+       of 0.75 ns of late residual for N1 gives 6.6% at 0.79 ohm.
+     - State the target as a timing sigma of 0.3 ns after D1.
+     - The comparators were resized for a trip sigma of about 20 mV (CMP_N
+       17.8 mV, CMP_P 21.5 mV on its turn-off trip, from 68 and 88 mV).
+       reverse_n1_mc and reverse_p1_mc read at most 0.20% and 0.10% over 40
+       samples. The budget line is the architecture's, not changed here.
+   * - D8
+     - low
+     - With our detector the least V_on margin is at ss and 100 C, not at ss
+       and -40 C, so the corners of startup_160 and relink_160 are off.
+     - Run them at ss and 100 C as well.
+     - Open, for the start-up issue.
+   * - D9
+     - low
+     - With the third well device the closing edge still forward-biases P1's
+       drain by 0.26 to 0.49 V for under 0.5 ns.
+     - Restate the claim and print the largest forward bias.
+     - The load testbenches print well_forward_v: 0.20 to 0.45 V at every
+       corner and load in the CI run of commit 2bc7605, where the kit's diode passes
+       picoamps. No row holds it.
+   * - D10
+     - low
+     - A balance summed over two cycles lets a long and a short pulse cancel.
+     - Take the larger cycle.
+     - balance_pct is the largest imbalance of one measured cycle, with a
+       test of an alternating pair (tests/load_measure.test).
+   * - D11
+     - low
+     - Failing a run on a bad operating point voids it, where the
+       architecture wants a printed figure and a row.
+     - Print the offset and hold it by a row.
+     - start_offset_v is printed and held at 1 V by start_offset_500,
+       start_offset_160 and start_offset_light; the .nodeset hints stand in
+       every run.
+   * - D12
+     - low
+     - reltol = 1e-4 and gear raise the cost of a cycle.
+     - Measure it again.
+     - The transient core-seconds per cycle of every load run are in
+       doc/ci_budget.rst.
+   * - D13
+     - low
+     - The architecture's section on the testbenches still describes rounds
+       of several cycles from two perturbed states; the tool's Jacobian was
+       about twice the measured one at tt and 500 ohm, which no prediction
+       row catches.
+     - Update the section, and hold the Jacobian as a prediction.
+     - The architecture is not ours to edit. The Jacobian is not held as a
+       prediction (unbuilt:sizer:predictions).
+   * - D14
+     - low
+     - On a fast fall of VDDA the detector releases 0.26 to 0.35 V below its
+       static V_off.
+     - Record VDDA at SU's rise in relink_160.
+     - Open, for the start-up issue.
+   * - D15
+     - low
+     - Below about 1.0 to 1.2 V of VDDA, SU and SUB both sit at 0.6 to 0.7 of
+       VDDA in the review's deck, so the small PMOS cannot hold P1's gate
+       low at ss and -40 C.
+     - A weak pull-down on SUB.
+     - Open, for the start-up issue, whose testbenches start from 0 V.
+
+The review also worked cases that held: V_on under every bound with 56 to
+94 mV to spare and a sigma of 11.4 mV over 24 of its own seeds, hysteresis of
+0.240 to 0.264 V, no chatter under 145 mV of ripple on VDDA, the third well
+device off in every mode but P1's conduction, the caps of six plus two and
+four plus two cycles, and the timing of the injection, which ends 1.6 ns
+before the rising zero crossing.
