@@ -89,7 +89,7 @@ XMI1N CTL1_B CTL1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5
 XMIGP GN_B gn_slow VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
 XMIGN GN_B gn_slow VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5
 
-* second stage: the sense diode mirrored four times against eight units into a
+* second stage: the sense diode mirrored four times against about nine units into a
 * clamp diode, so that neither node swings far
 XMMIR sense sense VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5
 XMGAIN stage sense VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 m=4
@@ -97,7 +97,7 @@ XMGAINP stage bias_f VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5
 XMCLAMP stage stage VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5
 XMGAINOFF stage SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5
 
-* third stage and output: the clamp current mirrored against eight units
+* third stage and output: the clamp current mirrored against about ten units
 XMO1P stage_b bias_f VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=4.5 L=0.5
 XMO1N stage_b stage VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
 XMO1OFF stage_b SUB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5

@@ -89,7 +89,7 @@ XMI3N CTL3_B CTL3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5
 XMIGP GP_B gp_slow VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
 XMIGN GP_B gp_slow VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5
 
-* second stage: the sense diode mirrored four times against eight units into a
+* second stage: the sense diode mirrored four times against about nine units into a
 * clamp diode, so that neither node swings far
 XMMIR sense sense VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5
 XMGAIN stage sense VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5 m=4
@@ -97,7 +97,7 @@ XMGAINN stage bias_f VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5
 XMCLAMP stage stage VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5
 XMGAINOFF stage SUB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5
 
-* third stage and output: the clamp current mirrored against eight units, then
+* third stage and output: the clamp current mirrored against about ten units, then
 * two inverters, because node stage_b rises to close P1
 XMO1P stage_b stage VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5
 XMO1N stage_b bias_f VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4.5 L=0.5
