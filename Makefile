@@ -15,7 +15,7 @@ OUTPUTS = $(COUNTS) build/sizer/avd.start build/sizer/avd_report.md
 NETLISTS = build/netlist/avd_n1.spice build/netlist/avd_p1.spice
 LAYOUTS = build/mag/avd_n1.mag build/mag/avd_p1.mag build/mag/avd_nfinger.mag build/mag/avd_pfinger.mag
 GDS = build/gds/avd_n1.gds build/gds/avd_p1.gds
-LOAD_SOURCES = bench/load.tcl bench/load.sp bench/steady.tcl bench/load_measure.tcl $(wildcard netlist/*.spice)
+LOAD_SOURCES = bench/load.tcl bench/load.sp bench/steady.tcl bench/load_measure.tcl sizer/linear.tcl $(wildcard netlist/*.spice)
 SAMPLE_START = build/bench/mc_start/load_500.dict
 RON_SCHEMATIC = build/sizer/ron_schematic.dict
 POWER_PATH = build/sizer/power_path.dict
@@ -66,7 +66,7 @@ signoff: all $(SAMPLE_START)
 $(RON_SCHEMATIC): $(SIZING) $(NETLISTS) bench/ron.sp signoff/avd.toml sizer/measure_ron.tcl
 	tclsh sizer/measure_ron.tcl $(SIZING) $@
 
-$(POWER_PATH): $(SIZING) bench/power_path.sp sizer/power_path.tcl
+$(POWER_PATH): $(SIZING) bench/power_path.sp sizer/power_path.tcl sizer/linear.tcl
 	tclsh sizer/power_path.tcl $(SIZING) $@ tt ss_hot
 
 predictions: signoff $(RON_SCHEMATIC) $(POWER_PATH)

@@ -183,6 +183,15 @@ proc load::deck {settings state} {
     return $text
 }
 
+# the deck of a run in its folder, from a start state
+proc load::write_deck {settings state} {
+    set path [file join [dict get $settings folder] load.sp]
+    set channel [open $path w]
+    puts -nonewline $channel [deck $settings $state]
+    close $channel
+    return $path
+}
+
 # ngspice session
 
 proc load::open_session {deck} {
@@ -396,11 +405,7 @@ proc load::main {arguments environment} {
         set perturbation $perturbation_v
         note "[dict get $settings bench] at [dict get $settings corner], seed '[dict get $settings seed]', from [dict get $begin from]: state {[dict get $begin state]}, Jacobian {[dict get $begin jacobian]}"
 
-        set deck [file join $folder load.sp]
-        set channel [open $deck w]
-        puts -nonewline $channel [deck $settings [dict get $begin state]]
-        close $channel
-        open_session $deck
+        open_session [write_deck $settings [dict get $begin state]]
 
         set cycle 0
         set started 0
@@ -506,11 +511,7 @@ proc load::free_run {bench cycles environment} {
         set log [open [file join $folder load.log] w]
         set begin [start $settings]
         note "$bench at [dict get $settings corner], free run of $cycles cycles from [dict get $begin from]: state {[dict get $begin state]}"
-        set deck [file join $folder load.sp]
-        set channel [open $deck w]
-        puts -nonewline $channel [deck $settings [dict get $begin state]]
-        close $channel
-        open_session $deck
+        open_session [write_deck $settings [dict get $begin state]]
 
         # only the measured cycles are kept, so the run holds little data
         set period [dict get $settings period]

@@ -4,6 +4,7 @@ package require Tcl 8.6
 
 source [file join [file dirname [file normalize [info script]]] dictfile.tcl]
 source [file join [file dirname [file normalize [info script]]] spec.tcl]
+source [file join [file dirname [file normalize [info script]]] linear.tcl]
 
 namespace eval powerpath {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -443,54 +444,6 @@ proc powerpath::figures {state records} {
 
 # Newton core
 
-# Solves A x = b by elimination with partial pivoting; an empty result
-# means A is singular.
-proc powerpath::solve {matrix vector} {
-    set size [llength $vector]
-    set scale 0.0
-    foreach row $matrix {
-        foreach value $row {
-            set scale [expr {max($scale, abs($value))}]
-        }
-    }
-    if {$scale == 0} {
-        return {}
-    }
-    set rows {}
-    foreach row $matrix value $vector {
-        lappend rows [concat $row $value]
-    }
-    for {set column 0} {$column < $size} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            if {abs([lindex $rows $row $column]) > abs([lindex $rows $pivot $column])} {
-                set pivot $row
-            }
-        }
-        if {abs([lindex $rows $pivot $column]) <= 1e-12 * $scale} {
-            return {}
-        }
-        set swap [lindex $rows $pivot]
-        lset rows $pivot [lindex $rows $column]
-        lset rows $column $swap
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            set factor [expr {[lindex $rows $row $column] / [lindex $rows $column $column]}]
-            for {set index $column} {$index <= $size} {incr index} {
-                lset rows $row $index [expr {[lindex $rows $row $index] - $factor * [lindex $rows $column $index]}]
-            }
-        }
-    }
-    set result [lrepeat $size 0.0]
-    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $rows $row $size]
-        for {set index [expr {$row + 1}]} {$index < $size} {incr index} {
-            set sum [expr {$sum - [lindex $rows $row $index] * [lindex $result $index]}]
-        }
-        lset result $row [expr {$sum / [lindex $rows $row $row]}]
-    }
-    return $result
-}
-
 # Finds a state whose residuals are all under tolerance. The command prefix
 # is called with a list of states (the state, then one perturbed state per
 # coordinate) and must return one residual list per state. The result is a
@@ -552,7 +505,7 @@ proc powerpath::newton {command start steps {tolerance 0.2} {accept 1.0} {rounds
             }
             lappend matrix $line
         }
-        set change [solve $matrix $residual]
+        set change [linear::solve $matrix $residual]
         if {$change eq ""} {
             fail NEWTON "singular Jacobian {$matrix} at state {$state} in round $round"
         }

@@ -290,7 +290,7 @@ test steady-25 {a short Newton step is taken whole} -body {
 } -result ok
 
 test steady-26 {elimination swaps rows past a zero pivot} -body {
-    near [steady::solve_linear {{0.0 2.0 1.0} {1.0 1.0 0.0} {2.0 0.0 3.0}} {7.0 3.0 11.0}] {1 2 3} 1e-12
+    near [linear::solve {{0.0 2.0 1.0} {1.0 1.0 0.0} {2.0 0.0 3.0}} {7.0 3.0 11.0}] {1 2 3} 1e-12
 } -result ok
 
 # A start file may hold a Jacobian in whole numbers, which the checks accept.
