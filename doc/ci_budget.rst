@@ -210,7 +210,8 @@ hand). In the CI run of commit 2135a9f, at 50 ps, each delay run took 158 to
 205 s, the spec group 614 s and ``make test`` 853 s. Those 30 runs come to
 about 73 core-minutes, which on two cores alone would take about 36 minutes,
 so the CI budget of two cores is already under strain before the load
-testbenches come. No stage has been timed on two cores.
+testbenches come. The whole of CI was timed on two cores later, at commit
+4207c54 (section Two cores, below).
 
 The control cells are larger than the budget of about 150 devices for the
 whole extracted block assumed. Their netlists hold 266 instances (CMP_CAL 68,
@@ -269,4 +270,38 @@ and 19 ps at most). In a study run outside CI they took 42 core-minutes
 together on the extracted arrays, down from about 90 at 50 ps, which is
 still over the architecture's 20 core-minutes. On the schematic arrays they
 take about 10.
+
+Two cores
+---------
+
+``.ci/run`` was run once under ``taskset -c 0,1`` on a clean clone of main
+at commit 4207c54, with an empty HOME, so that every ngspice run, unit test
+and signoff check shared two cores. Study runs of load_500 and load_160
+held up to five of the machine's other six cores at the same time, and none
+ran on cores 0 and 1. It ended with exit 0 and SIGNOFF OPEN after
+37 minutes 36 s of wall time (``/usr/bin/time``), within the 60 minutes.
+``make test`` took 2,256 s of it, of which the spec check took 1,852 s, the
+faults 145 s, drc 92 s, pex 69 s and lvs 33 s; the unit tests, the sizing
+tool and the load_500 run at tt that seeds the mismatch samples took the rest.
+
+==================================  =====  =======  ============  ==========
+Testbench, run of commit 4207c54     Runs   Cycles   Wall (s)      Core-s
+on two cores
+==================================  =====  =======  ============  ==========
+load_500, five corners               5      32       215           137
+load_500, 40 mismatch samples        40     238      943           903
+load_160, five corners               5      31       125           121
+load_light, five corners             5      28       113           108
+delay, five corners, three VDDA      15     -        1,230         -
+calibration, the same                15     -        1,033         -
+detector, five corners               5      -        13            -
+==================================  =====  =======  ============  ==========
+
+The wall times of the table add up to more than the spec check because two
+runs went side by side. The load figures of this run were the same as those
+of the run of commit 2bc7605 to every printed digit. The delays, on arrays
+extracted again, moved by up to 8 ps, the swings of the drivers by up to
+0.14 points, and the current of the control cells at 4.0 V by up to
+0.04 uA. The margin is 22 minutes; the start-up, link-loss and passive
+testbenches still to come must fit in it.
 

@@ -918,7 +918,12 @@ What we did with each is in the last column.
        row catches.
      - Update the section, and hold the Jacobian as a prediction.
      - The architecture is not ours to edit. The Jacobian is not held as a
-       prediction (unbuilt:sizer:predictions).
+       prediction (unbuilt:sizer:predictions). The tool now writes the
+       Jacobian of its model of the cycle imbalances; in the CI run of
+       commit 4207c54 it lay within 19% of the rounds' last Jacobian at tt,
+       element by element, in all three load testbenches, except for the
+       coupling of the C_IN imbalance to VOUT at 160 ohm (296 against 145),
+       compared by hand from the run logs.
    * - D14
      - low
      - On a fast fall of VDDA the detector releases 0.26 to 0.35 V below its

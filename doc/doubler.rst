@@ -97,12 +97,17 @@ first cycle after a restart differed from a continuing one by 0.4% of the
 load charge at 500 ohm and 3% at 1 mA, so the rounds converged to the wrong
 state.
 
-A corner's first round runs the sizing tool's start point and one state
-perturbed by 4 mV in each coordinate, and takes the Jacobian from the plane
-through the three. The tool's own Jacobian (build/sizer/avd.start) was about
-twice the measured one at tt and 500 ohm, because the real N1 pulse at that
-load is shorter than the engine's. Later rounds correct the Jacobian by
-Broyden's rule, but only after a step of 2 mV or more, since a shorter one is
+A corner's rounds start from the sizing tool's start point with the
+Jacobian of the tool's model of the two cycle imbalances (build/sizer/avd.start).
+At tt it lay within 19% of the Jacobian that Broyden's rule had made of it
+by the last round, element by element, in all three testbenches (CI run of
+commit 4207c54), except for the coupling of the C_IN imbalance to VOUT at
+160 ohm (296 against 145 percent per volt). The first runs took the Jacobian
+instead from a first round of the start point and one state perturbed by
+4 mV in each coordinate. At the start point the charge of N1 is far flatter
+in V_CIN than near the solution, so at 160 ohm and -40 C those rounds ended
+4 to 27% off, where the tool's Jacobian ended within 3%, and the perturbed
+pair was dropped. Later rounds correct the Jacobian by Broyden's rule, but only after a step of 2 mV or more, since a shorter one is
 lost in the noise of a cycle. The rounds stop when both imbalances are within
 0.25%, and a corner run takes at most six cycles of rounds. A mismatch sample
 starts from the solution at tt and its Jacobian (written by make before
@@ -181,15 +186,22 @@ but it is the first figure to watch when the ramp or the delays change.
 
 At ff and -40 C and 160 ohm the charge of N1 still falls by about 60 load
 charges per volt of V_CIN near the steady state, and six cycles of rounds
-leave 2.79% of imbalance, over the 1% of balance_160. That item stands on
-signoff/pending.
+leave 2.79% of imbalance, over the 1% of balance_160. Near the solution the
+C_IN imbalance moves by about 60 points per 10 mV, so the rounds must place
+V_CIN within about 0.15 mV. Three attempts are recorded: a first round with
+a perturbed pair in place of the tool's Jacobian ended 22.4% off, and in
+study runs at commit 4207c54 outside CI the Newton step cut to 30 and 50 mV
+in place of 100 mV gave 14.1% and 1.99% against the 2.79% of the step as it
+stands. The item stands on signoff/pending with the figure of 2.79%.
 
 Results
 -------
 
 The figures are from the CI run of commit 2bc7605 (``.ci/run`` on a clean
 clone, signoff's run folders build/signoff/avd/spec/load_500, load_160 and
-load_light), on the schematic.
+load_light), on the schematic. The CI run of commit 4207c54 on two cores
+(CI budget, section Two cores) gave the same load figures to every printed
+digit.
 
 load_500 (500 ohm):
 
