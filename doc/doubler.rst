@@ -277,6 +277,65 @@ The bound is 200 mV under the compensated plateau at 160 ohm of the
 architecture's table. The plateau of our own netlist comes with the start-up
 testbenches and is not measured yet.
 
+The sizing tool's predictions
+-----------------------------
+
+The sizing report (build/sizer/avd_report.md, written by make) predicts the
+figures of all three load testbenches at every corner from the engine's
+model of the conduction windows. Against the CI run of commit bd8974e
+(each pair is predicted / measured, compared by hand from the report and
+the runs' logs):
+
+load_500:
+
+=======  =============  ===========  ============  ============  ==========
+Corner   VOUT (V)       PCE (%)      N1 rev. (%)   P1 rev. (%)   VDRV (uA)
+=======  =============  ===========  ============  ============  ==========
+tt       3.591 / 3.553  83.0 / 81.8  0.84 / 0.18   0.77 / 0.09   415 / 498
+ss_hot   3.542 / 3.539  82.1 / 82.1  0.83 / 0.19   0.80 / 0.09   405 / 489
+ss_cold  3.616 / 3.588  83.6 / 82.8  0.83 / 0.20   0.83 / 0.10   406 / 483
+ff_hot   3.561 / 3.544  82.3 / 81.5  0.87 / 0.15   0.78 / 0.08   425 / 518
+ff_cold  3.635 / 3.542  83.8 / 81.3  0.86 / 0.18   0.80 / 0.09   426 / 503
+=======  =============  ===========  ============  ============  ==========
+
+load_160:
+
+=======  =============  ===========  ============  ============  ==========
+Corner   VOUT (V)       PCE (%)      N1 rev. (%)   P1 rev. (%)   VDRV (uA)
+=======  =============  ===========  ============  ============  ==========
+tt       3.277 / 3.262  81.8 / 81.2  0.31 / 0.07   0.60 / 0.03   374 / 447
+ss_hot   3.168 / 3.168  79.5 / 79.5  0.37 / 0.12   0.73 / 0.12   357 / 424
+ss_cold  3.340 / 3.290  83.1 / 81.7  0.29 / 0.06   0.56 / 0.03   371 / 436
+ff_hot   3.214 / 3.216  80.4 / 80.3  0.35 / 0.09   0.67 / 0.05   379 / 457
+ff_cold  3.369 / 3.300  83.6 / 81.8  0.30 / 0.05   0.48 / 0.03   391 / 465
+=======  =============  ===========  ============  ============  ==========
+
+load_light:
+
+=======  =============  ===========  ============  ============  ==========
+Corner   VOUT (V)       PCE (%)      N1 rev. (%)   P1 rev. (%)   VDRV (uA)
+=======  =============  ===========  ============  ============  ==========
+tt       3.826 / 3.824  59.5 / 58.4  7.55 / 3.51   4.24 / 0.60   446 / 538
+ss_hot   3.804 / 3.802  59.3 / 59.0  6.25 / 5.19   4.01 / 0.59   438 / 530
+ss_cold  3.841 / 3.845  60.1 / 59.7  8.53 / 4.66   4.61 / 0.64   435 / 518
+ff_hot   3.811 / 3.799  58.8 / 56.9  6.70 / 2.52   4.12 / 0.50   458 / 560
+ff_cold  3.846 / 3.842  59.6 / 57.6  9.22 / 2.37   4.62 / 0.57   454 / 547
+=======  =============  ===========  ============  ============  ==========
+
+VOUT holds within 0.5% at the hot corners and at 1 mA, and PCE within
+1 point at the hot corners at 500 and 160 ohm. The tool is high at the cold
+corners by up to 93 mV and 2.5 points (500 ohm, ff and -40 C), and its PCE
+at 1 mA is about 2 points high at ff. The widths were chosen for the least
+PCE at 500 ohm, which the tool put at ss and 100 C (82.1%), where the run
+agrees within 0.1 point; the run's least is 81.3% at ff and -40 C. The
+reverse charges are predicted 3 to 21 times too high at 500 and 160 ohm
+(N1 3 to 6, P1 6 to 21) and 1.2 to 8 times at 1 mA: the engine takes the
+comparators' delays as inputs, not their ramped early turn-off, and its
+split of the reverse charge errs high already against the power-path
+testbench (miss:sizer:reverse_split). The drive current is predicted 15 to
+18% low. No check holds these predictions yet; they stay on signoff/pending
+as unbuilt:sizer:predictions.
+
 Faults
 ------
 

@@ -75,15 +75,15 @@ proc writers::start_text {sizing source} {
 namespace eval writers {
     # figures of the report: name, unit, format, and the run that checks it
     variable report_rows {
-        vout_v          V    %.3f {power-path testbench at tt and ss_hot; load_500 when built}
+        vout_v          V    %.3f {power-path testbench at tt and ss_hot; load_500, by hand}
         v_cin_v         V    %.3f {power-path testbench at tt and ss_hot (start point)}
-        pce_pct         %    %.1f {load_500 when built}
+        pce_pct         %    %.1f {load_500, by hand}
         ron_n1_ohm      ohm  %.3f {ron testbench on the netlist, every corner; extracted arrays in signoff, worst corner}
         ron_p1_ohm      ohm  %.3f {ron testbench on the netlist, every corner; extracted arrays in signoff, worst corner}
         dv_n1_v         V    %.3f {power-path testbench at tt and ss_hot}
         dv_p1_v         V    %.3f {power-path testbench at tt and ss_hot}
-        n1_reverse_pct  %    %.2f {power-path testbench at tt and ss_hot; load_500 when built}
-        p1_reverse_pct  %    %.2f {power-path testbench at tt and ss_hot; load_500 when built}
+        n1_reverse_pct  %    %.2f {power-path testbench at tt and ss_hot; load_500, by hand}
+        p1_reverse_pct  %    %.2f {power-path testbench at tt and ss_hot; load_500, by hand}
         n1_reverse_conduct_pct % %.2f {not measured}
         p1_reverse_conduct_pct % %.2f {not measured}
         n1_edge_pc      pC   %.2f {not measured}
@@ -98,11 +98,11 @@ namespace eval writers {
         p1_step_ratio   -    %.2f {not measured}
         n1_window_ns    ns   %.2f {not measured}
         p1_window_ns    ns   %.2f {not measured}
-        p_load_mw       mW   %.2f {load_500 when built}
-        p_ron_mw        mW   %.2f {load_500 when built}
-        p_sw_mw         mW   %.2f {load_500 when built}
+        p_load_mw       mW   %.2f {load_500, by hand}
+        p_ron_mw        mW   %.2f {load_500, by hand}
+        p_sw_mw         mW   %.2f {load_500, by hand}
         p_cmp_mw        mW   %.2f {input (VDDA current) times VOUT}
-        drive_ua        uA   %.0f {load_500 when built (drive_ua)}
+        drive_ua        uA   %.0f {load_500, by hand (drive_ua)}
         control_ua      uA   %.0f {input, not a prediction}
         n1_peak_ma      mA   %.0f {not measured}
         n1_rms_ma       mA   %.1f {not measured}
@@ -157,7 +157,7 @@ proc writers::report {sizing source} {
                 lappend cells [format $format [dict get $evaluation $corner $name]]
             }
             if {$r_load != 500 && ![string match *input* $checked] && $checked ne "not measured"} {
-                set checked [expr {$r_load == 160 ? "load_160 when built" : "load_light when built"}]
+                set checked [expr {$r_load == 160 ? "load_160, by hand" : "load_light, by hand"}]
             }
             lappend lines "| $name | $unit | [join $cells { | }] | $checked |"
         }
@@ -169,6 +169,6 @@ proc writers::report {sizing source} {
     lappend lines "## Start points" "" \
         "build/sizer/avd.start holds VOUT, the C_IN voltage at a rising zero crossing of VIN and the Jacobian of the cycle imbalances for load_500 and load_160 at every corner and every width of both sweeps, and for load_light at the chosen widths ([llength [dict get $sizing start]] rows)." "" \
         "## Checks" "" \
-        "The prediction check (make predictions, after sign-off) compares the figures whose runs are named above and writes build/sizer/avd_check.md. A figure marked \"when built\" or \"not measured\" is not compared yet."
+        "The prediction check (make predictions, after sign-off) compares the figures whose runs are named above and writes build/sizer/avd_check.md. A figure marked \"by hand\" is compared only in the design note on the doubler, from a CI run, and one marked \"not measured\" is not compared."
     return [join $lines \n]
 }
