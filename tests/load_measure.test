@@ -388,7 +388,6 @@ test load-46 {a mismatch sample without a solution at tt fails} -body {
     fails {start_from {bench load_500 corner tt seed 7} load/no_samples}
 } -match glob -result {{LOAD START} {a mismatch sample starts from the solution at tt*}}
 
-cleanupTests
 
 # forward bias of P1's junctions on its well
 test load-47 {the well lags VD by 2 V at the peak of VD} -body {
@@ -408,3 +407,32 @@ test load-49 {an imbalance that alternates between the cycles still counts} -bod
     set result [figures {} $extra {period 100e-9 c_in 100e-9 c_load 1e-6}]
     list [format %.4f [dict get $result balance_pct]] [format %.4f [dict get $result cin_pct]]
 } -result {5.4688 0.0000}
+
+# arguments of the bench driver; a refused run prints its usage and returns 2
+set usage "usage: tclsh bench/load.tcl BENCH *"
+
+test load-50 {a free run of two cycles is refused} -body {
+    load::main {load_500 --free 2} $environment
+} -match glob -errorOutput $usage -result 2
+
+test load-51 {a free run of a word of cycles is refused} -body {
+    load::main {load_500 --free many} $environment
+} -match glob -errorOutput $usage -result 2
+
+test load-52 {a second argument other than --free is refused} -body {
+    load::main {load_500 --long 4068} $environment
+} -match glob -errorOutput $usage -result 2
+
+test load-53 {no bench at all is refused} -body {
+    load::main {} $environment
+} -match glob -errorOutput $usage -result 2
+
+test load-54 {a free run of a mismatch sample fails before any simulation} -body {
+    load::main {load_500 --free 10} [dict replace $environment SIGNOFF_SEED 7]
+} -match glob -errorOutput "load: a free run is not made for mismatch samples*" -result 1
+
+test load-55 {a free run of an unknown bench fails} -body {
+    load::main {load_999 --free 10} $environment
+} -match glob -errorOutput "load: no load testbench 'load_999'*" -result 1
+
+cleanupTests
