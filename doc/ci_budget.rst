@@ -246,8 +246,8 @@ detector, five corners               5      -        14            -
 ==================================  =====  =======  ============  ==========
 
 The run was ``.ci/run`` on a clean clone of main at 2bc7605, with an empty
-HOME, on the machine of 8 cores, while the long run of load_500 (a study,
-see the design note The doubler as a whole) held one more core. make test
+HOME, on the machine of 8 cores, while a free run of load_500 outside CI
+held one more core. make test
 took 754 s, the spec check 491 s and the faults 80 s. A wall time counts
 the models' loading and the operating point; the core-seconds are the
 transient alone.
@@ -261,7 +261,9 @@ against the architecture's 80 cycles for both.
 
 A cycle costs 3.7 to 5.0 transient core-seconds in that run (4.3 on
 average), against the architecture's 1.0 for the extracted block, with
-eight runs side by side on eight cores. The deck runs at reltol = 1e-4 with
+eight runs side by side on eight cores. Alone on one core, the long run of
+load_500 at tt (design note The doubler as a whole, section The long run)
+took 3.58 core-seconds a cycle over 4068 cycles. The deck runs at reltol = 1e-4 with
 gear integration, which the Newton rounds need (design note The doubler as a
 whole), at about twice the cost of a cycle at the default reltol. The delay and calibration
 testbenches now run at maximum steps of 100 and 75 ps, the largest at which

@@ -277,6 +277,40 @@ The bound is 200 mV under the compensated plateau at 160 ohm of the
 architecture's table. The plateau of our own netlist comes with the start-up
 testbenches and is not measured yet.
 
+The long run
+------------
+
+Outside CI, load_500 at tt ran freely from the sizing tool's start point
+(V_CIN 1.858 V, VOUT 3.591 V) for 4068 cycles, 300 us, without Newton rounds
+(``signoff sim signoff/avd.toml load_500_long --corner tt --schematic``,
+which runs ``tclsh bench/load.tcl load_500 --free 4068``, at commit
+4207c54, whose netlists and deck are those of the CI run of commit bd8974e). Its last
+two cycles are measured as the testbench measures its own. Two shorter free
+runs of 1000 and 2000 cycles on the same deck, models and ngspice settings
+(the same command under signoff's environment of that bench, started by
+hand) show the approach:
+
+========================  ======  ======  =====  ========  ========  =======  =====
+Run                       Cycles  VOUT    PCE    N1 rev.   P1 rev.   Balance  Drift
+                                  (V)     (%)    (%)       (%)       (%)      (%)
+========================  ======  ======  =====  ========  ========  =======  =====
+load_500, CI of bd8974e   7       3.5531  81.78  0.1806    0.0908    0.140    0.106
+free run                  1000    3.5566  81.98  0.1847    0.0921    1.658    1.497
+free run                  2000    3.5531  81.79  0.1808    0.0908    0.094    0.153
+free run (the long run)   4068    3.5528  81.76  0.1805    0.0904    0.136    0.002
+========================  ======  ======  =====  ========  ========  =======  =====
+
+The long run took 14,573 core-seconds of transient, 3.58 a cycle, on one
+core. Against its last two cycles the short testbench is within 0.01% in
+VOUT, 0.02% in PCE, 0.06% in N1's reverse charge and 0.41% in P1's, each
+relative, far inside the 10% asked of it, so no miss is listed. The free run
+settles along one slow mode in which C_IN and C_L move together: the
+Jacobian that the rounds at tt ended with gives it a time constant of about
+450 cycles (34 us), which leaves about 4 mV of the 38 mV start error after
+1000 cycles, as the run of 1000 cycles shows with 3.5 mV. Its balance of
+0.136% is a spread from one cycle to the next, about that of the short
+testbench's 0.140%, while its drift over the two cycles is 0.002%.
+
 The sizing tool's predictions
 -----------------------------
 

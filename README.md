@@ -15,7 +15,7 @@ make         # tables, sizing, netlists, counts, layouts and GDS from spec/avd.s
 make test    # the tcltest suites, the guard ring check, signoff run signoff/avd.toml, then the prediction check
 ```
 
-`make SPEC=other.spec` builds from another spec file. Before sign-off, `make test` runs load_500 once at tt (`signoff sim`), whose solution the 40 mismatch samples of load_500 start from (build/bench/mc_start), and after sign-off it prints the wall time of every testbench run, with the cycles and transient core-seconds of the load testbenches (bench/run_times.tcl). `make tables` writes only the tables (build/tables, one ngspice run per deck, `JOBS` of them side by side, all cores by default), `make check-guard` runs the guard ring check alone, and `make predictions` runs sign-off, the ron and power-path testbenches and the prediction check, which writes build/sizer/avd_check.md. After sign-off, `make test` also compares the early-turn-off offset that the delay testbench measures for CMP_N at tt with a hand calculation (tests/offset_hand.test). Outside CI, `signoff sim signoff/avd.toml load_500_long --corner tt --schematic` runs load_500 at tt freely for 300 us from the sizing tool's start point, without Newton rounds (about 4.3 hours on one core); the bench has no row, so `signoff run` does not run it, and the design note "The doubler as a whole" compares it with the short testbench. CI runs `.ci/run`, which installs what is missing, checks the tools and calls `make test`.
+`make SPEC=other.spec` builds from another spec file. Before sign-off, `make test` runs load_500 once at tt (`signoff sim`), whose solution the 40 mismatch samples of load_500 start from (build/bench/mc_start), and after sign-off it prints the wall time of every testbench run, with the cycles and transient core-seconds of the load testbenches (bench/run_times.tcl). `make tables` writes only the tables (build/tables, one ngspice run per deck, `JOBS` of them side by side, all cores by default), `make check-guard` runs the guard ring check alone, and `make predictions` runs sign-off, the ron and power-path testbenches and the prediction check, which writes build/sizer/avd_check.md. After sign-off, `make test` also compares the early-turn-off offset that the delay testbench measures for CMP_N at tt with a hand calculation (tests/offset_hand.test). Outside CI, `signoff sim signoff/avd.toml load_500_long --corner tt --schematic` runs load_500 at tt freely for 300 us from the sizing tool's start point, without Newton rounds (about four hours on one core); the bench has no row, so `signoff run` does not run it, and the design note "The doubler as a whole" compares it with the short testbench. CI runs `.ci/run`, which installs what is missing, checks the tools and calls `make test`.
 
 ## Tools
 
