@@ -107,7 +107,8 @@ instead from a first round of the start point and one state perturbed by
 4 mV in each coordinate. At the start point the charge of N1 is far flatter
 in V_CIN than near the solution, so at 160 ohm and -40 C those rounds ended
 4 to 27% off, where the tool's Jacobian ended within 3%, and the perturbed
-pair was dropped. Later rounds correct the Jacobian by Broyden's rule, but only after a step of 2 mV or more, since a shorter one is
+pair was dropped. Later rounds correct the Jacobian by Broyden's rule, but
+only after a step of 2 mV or more, since a shorter one is
 lost in the noise of a cycle. The rounds stop when both imbalances are within
 0.25%, and a corner run takes at most six cycles of rounds. A mismatch sample
 starts from the solution at tt and its Jacobian (written by make before
@@ -284,8 +285,9 @@ Outside CI, load_500 at tt ran freely from the sizing tool's start point
 (V_CIN 1.858 V, VOUT 3.591 V) for 4068 cycles, 300 us, without Newton rounds
 (``signoff sim signoff/avd.toml load_500_long --corner tt --schematic``,
 which runs ``tclsh bench/load.tcl load_500 --free 4068``, at commit
-4207c54, whose netlists and deck are those of the CI run of commit bd8974e). Its last
-two cycles are measured as the testbench measures its own. Two shorter free
+4207c54, whose netlists and deck are those of the CI run of commit
+bd8974e). Its last two cycles are measured as the testbench measures its
+own. Two shorter free
 runs of 1000 and 2000 cycles on the same deck, models and ngspice settings
 (the same command under signoff's environment of that bench, started by
 hand) show the approach:
@@ -305,8 +307,9 @@ core. Against its last two cycles the short testbench is within 0.01% in
 VOUT, 0.02% in PCE, 0.06% in N1's reverse charge and 0.41% in P1's, each
 relative, far inside the 10% asked of it, so no miss is listed. The free run
 settles along one slow mode in which C_IN and C_L move together: the
-Jacobian that the rounds at tt ended with gives it a time constant of about
-450 cycles (34 us), which leaves about 4 mV of the 38 mV start error after
+Jacobian that the rounds at tt ended with (CI run of commit 4207c54) gives
+it a time constant of about 450 cycles (34 us), by hand from its slower
+eigenvalue, which leaves about 4 mV of the 38 mV start error after
 1000 cycles, as the run of 1000 cycles shows with 3.5 mV. Its balance of
 0.136% is a spread from one cycle to the next, about that of the short
 testbench's 0.140%, while its drift over the two cycles is 0.002%.

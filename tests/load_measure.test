@@ -388,7 +388,6 @@ test load-46 {a mismatch sample without a solution at tt fails} -body {
     fails {start_from {bench load_500 corner tt seed 7} load/no_samples}
 } -match glob -result {{LOAD START} {a mismatch sample starts from the solution at tt*}}
 
-
 # forward bias of P1's junctions on its well
 test load-47 {the well lags VD by 2 V at the peak of VD} -body {
     check [figures {} {} {period 100e-9 c_in 100e-9 c_load 1e-6}] {well_forward_v 2.0}
