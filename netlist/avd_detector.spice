@@ -7,7 +7,7 @@
 * the load R2, rather than the paper's N5 and P7 pair. Near 0.5 uA its gate
 * voltage falls with temperature about as the passive plateau does, and it
 * moves less than half as much from ss to ff.
-XR1 VDDA sense VSS sky130_fd_pr__res_xhigh_po_0p35 L=120
+XR1 VDDA sense VSS sky130_fd_pr__res_xhigh_po_0p35 L=112
 XRBOT sense hys VSS sky130_fd_pr__res_xhigh_po_0p35 L=131
 XRHYS hys VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=39
 XN5 trip sense VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=20
