@@ -4,22 +4,21 @@
 
 * bias: one unit of about 2 uA, the gate-source voltage of XMQ1 across XRBIAS,
 * so that it hardly follows VDDA; XRSTART starts the loop and carries it
-* below about 2 V, where it runs out of headroom; all off while SU is high
+* below about 2 V, where it runs out of headroom
+* The bias core runs in passive mode too, and SU switches off only the lines
+* behind it. Started at the hand-over, its long mirrors took 0.5 to 1 us to
+* slew, longer than VOUT takes to fall from V_on to V_off at 160 ohm.
 * The static mirrors are long (8.5 um PMOS, 10 um NMOS), so that the currents
 * they copy match to about 1%. A width other than the unit's sets the current
 * of that branch, as for XMLOAD and the reference current of the input pair.
-XMEN start SU VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
-XRSTART start loop_y VSS sky130_fd_pr__res_xhigh_po_0p35 L=600
+XRSTART VDDA loop_y VSS sky130_fd_pr__res_xhigh_po_0p35 L=600
 XMQ1 loop_y loop_x VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1
 XMQ2 bias_p loop_y loop_x VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1
 XRBIAS loop_x VSS VSS sky130_fd_pr__res_xhigh_po_0p69 L=140.3
 XMQP loop_y bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=6 L=8.5
-XMQOFF loop_y SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5
 XMBP bias_p bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=6 L=8.5
-XMBPOFF bias_p SUB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5
 XMBNP bias_n bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=6 L=8.5
 XMBN bias_n bias_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=10
-XMBNOFF bias_n SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5
 
 * separate references for the switched offset and hold currents, so that
 * their switching does not kick the lines of the load and the gain stage
