@@ -2,7 +2,8 @@
 #
 # signoff writes each run's deck or header first and its log last, so the
 # difference of their modification times is the run's wall time. The load
-# testbenches add their cycles and the transient core-seconds from load.log.
+# and start-up testbenches add their cycles and the transient core-seconds
+# from load.log or startup.log.
 
 package require Tcl 8.6
 
@@ -15,7 +16,7 @@ proc run_time {folder} {
         }
     }
     set last ""
-    foreach name {run.log command.log load.log} {
+    foreach name {run.log command.log load.log startup.log} {
         set path [file join $folder $name]
         if {[file exists $path]} {
             set last [expr {$last eq "" ? [file mtime $path] : max($last, [file mtime $path])}]
@@ -27,9 +28,12 @@ proc run_time {folder} {
     return [expr {$last - $first}]
 }
 
-# cycles and transient core-seconds of a load testbench run, or empty
+# cycles and transient core-seconds of a load or start-up testbench run, or empty
 proc load_summary {folder} {
     set path [file join $folder load.log]
+    if {![file readable $path]} {
+        set path [file join $folder startup.log]
+    }
     if {![file readable $path]} {
         return ""
     }

@@ -2,7 +2,7 @@
 #
 # startup and startup_160 start with every node at 0 V; relink_160 starts
 # in the active steady state at 160 ohm and stops the tank for 1.5 us. The
-# run is judged every 10 us (from the restart for relink_160) and stops at
+# run is judged every 5 us (from the restart for relink_160) and stops at
 # the first judgement at which VOUT has settled, handed over or not, and at
 # 102 us otherwise. The figures go to standard output as "name = value";
 # everything else goes to startup.log.
@@ -23,7 +23,7 @@ namespace eval startup {
         relink_160 {r_load 160 relink 1}
     }
     variable max_step_s 0.5e-9
-    variable segment_s 10e-6
+    variable segment_s 5e-6
     variable limit_s 102e-6
 
     # relink_160: whole cycles of the tank before the stop, the cycles over
@@ -31,7 +31,7 @@ namespace eval startup {
     # (20.5 cycles, 1.51 us). The tank starts a sixteenth of a period before
     # a rising zero crossing, as in the load testbenches.
     variable phase_deg -22.5
-    variable cycles_before 27
+    variable cycles_before 40
     variable cycles_read 13
     variable stop_half_cycles 41
 }

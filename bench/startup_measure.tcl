@@ -121,10 +121,11 @@ proc startmeasure::cycle_means {data period from end} {
     return $means
 }
 
-# Falling edges of SU: SU passes from above the high share of VDDA to below
-# the low share, with VDDA at least least_vdda_v there. Each is
-# {time vdda}, where time is the crossing of half of VDDA.
-proc startmeasure::handovers {data} {
+# Edges of SU: SU passes from above the high share of VDDA to below the low
+# share (fall) or back (rise), with VDDA at least least_vdda_v where it
+# ends. Each is {time vdda direction}, where time is the crossing of half of
+# VDDA. Falls are the hand-overs.
+proc startmeasure::edges {data} {
     variable low_share
     variable high_share
     variable least_vdda_v
@@ -132,24 +133,38 @@ proc startmeasure::handovers {data} {
     set state unknown
     set half ""
     foreach time [dict get $data time] vout [dict get $data vout] su [dict get $data su] {
-        if {$su >= $high_share * $vout && $vout > 0} {
-            set state high
-            set half ""
-        } elseif {$state eq "high" && $su < 0.5 * $vout && $half eq ""} {
+        if {$state ne "unknown" && $half eq ""
+                && (($state eq "high" && $su < 0.5 * $vout) || ($state eq "low" && $su > 0.5 * $vout))} {
             set half [list $time $vout]
         }
-        if {$su <= $low_share * $vout} {
-            if {$state eq "high" && $vout >= $least_vdda_v} {
+        set next $state
+        if {$su >= $high_share * $vout && $vout > 0} {
+            set next high
+        } elseif {$su <= $low_share * $vout} {
+            set next low
+        }
+        if {$next ne $state} {
+            if {$state ne "unknown" && $vout >= $least_vdda_v} {
                 if {$half eq ""} {
                     set half [list $time $vout]
                 }
-                lappend edges $half
+                lappend edges [concat $half [expr {$next eq "low" ? "fall" : "rise"}]]
             }
-            set state low
+            set state $next
             set half ""
         }
     }
     return $edges
+}
+
+proc startmeasure::handovers {data} {
+    set falls {}
+    foreach edge [edges $data] {
+        if {[lindex $edge 2] eq "fall"} {
+            lappend falls [lrange $edge 0 1]
+        }
+    }
+    return $falls
 }
 
 # the last time at which VOUT is under level, interpolated; 0 if never
@@ -173,10 +188,13 @@ proc startmeasure::last_below {data level} {
 
 # Whether VOUT has settled at the end of the waveform: a straight line fitted
 # to the cycle means over the last settle window moves from the first cycle
-# to the last by at most the larger of the share and the floor. The cycle
-# means of an active doubler on 10 nF scatter by a few millivolts from cycle
-# to cycle, which is more than 0.1% at 500 ohm, so their spread would keep
-# every working start running to the end; spread_v is returned as well.
+# to the last by at most the larger of the share and the floor, and SU has
+# no edge in that window. The cycle means of an active doubler on 10 nF
+# scatter by a few millivolts from cycle to cycle, which is more than 0.1%
+# at 500 ohm, so their spread would keep every working start running to the
+# end; spread_v is returned as well. A doubler that falls back and hands
+# over again every microsecond or two can give a flat line by chance, and
+# its SU edges keep it from counting as settled.
 proc startmeasure::settled {data period} {
     variable settle_window_s
     variable settle_share
@@ -204,9 +222,17 @@ proc startmeasure::settled {data period} {
     }
     set move [expr {abs($products / $squares) * ($count - 1)}]
 
+    set quiet 1
+    foreach edge [edges $data] {
+        if {[lindex $edge 0] >= $from} {
+            set quiet 0
+        }
+    }
+
     set final [mean $data vout $from $end]
     set tolerance [expr {max($settle_share * abs($final), $settle_floor_v)}]
-    return [dict create settled [expr {$move <= $tolerance}] move_v $move spread_v $spread tolerance_v $tolerance]
+    return [dict create settled [expr {$move <= $tolerance && $quiet}] move_v $move spread_v $spread \
+        tolerance_v $tolerance quiet $quiet]
 }
 
 # Figures of a start: final_v, settled, handovers, and with at least one
@@ -227,7 +253,7 @@ proc startmeasure::figures {data period {origin ""}} {
     set edges [handovers $data]
     set figures [dict create final_v $final settled [dict get $settle settled] \
         move_v [dict get $settle move_v] spread_v [dict get $settle spread_v] \
-        tolerance_v [dict get $settle tolerance_v] \
+        tolerance_v [dict get $settle tolerance_v] quiet [dict get $settle quiet] \
         handovers [llength $edges] lift_v 0.0]
     if {[llength $edges] > 0} {
         lassign [lindex $edges 0] time vdda

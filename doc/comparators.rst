@@ -68,6 +68,16 @@ narrow-width effect moved the ratio so far in weak inversion that CMP_N
 stayed on at 1.6 V at ss and -40 C. The loads of those stages come from a
 reference diode of the same length as they (XMBF), for the same reason.
 
+The bias core (XMQ1, XMQ2, XMQP, XMBP, XMBNP and XMBN, started by XRSTART
+straight from VDDA) also runs in passive mode, and SU and SUB switch off only
+the lines behind it. When the core was started at the hand-over, its long
+mirrors took 0.5 to 1.1 us to slew, while at 160 ohm on 10 nF VOUT falls from
+V_on to V_off in about 0.5 us, so the doubler fell back to passive four times
+at tt before it lifted. With the core running, CMP_N fires 25 ns and CMP_P
+61 ns after SU falls, at tt and at ss and -40 C (design note Start-up). It
+costs about 12 uA of VDDA per comparator in passive mode at 1.9 V and
+nothing in active mode.
+
 ==============  ======================================  ====================================
 Device          Size (um)                               Role
 ==============  ======================================  ====================================

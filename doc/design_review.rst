@@ -140,9 +140,13 @@ section of the architecture that now carries each fix is given in parentheses.
        bench extends to 102 us when not settled or not handed over, and reads
        the run length when SU did not fall. Rows of ours hold final_v at 3.0 V
        or more and handovers at one (Netlists and testbenches).
-     - Not built yet. The startup testbench will bring these rows together with
-       the von_above_passive fault (which must fail spec:startup) and the
-       startup_diode_open fault.
+     - bench/startup.tcl prints t90_us only once SU has fallen, runs on
+       to 102 us while VOUT has not settled, and prints handovers and
+       final_v, held by startup_final and startup_handovers at every corner.
+       The fault von_above_passive settles passive at 2.430 V at tt with no
+       t90_us, and startup_diode_open settles at 0.791 V with handovers = 0
+       (runs of the patched copies at commit 3830f45); the faults check
+       catches both on startup_t90_tt and startup_handovers_tt.
    * - R9
      - high
      - Opening the start-up diode path could not fail start-up. The output PMOS
@@ -155,9 +159,11 @@ section of the architecture that now carries each fix is given in parentheses.
      - The drivers' disabled state is built: with SU high the input is
        forced off and both output devices are held off, and the pull-up of
        the P1 driver sits in VNW (netlist/avd_drv_n, netlist/avd_drv_p).
-       The keeper, P2 and the startup testbench come with the start-up
-       circuit, which will run the patched copy on the schematic at ss_cold
-       and ss_hot before the startup_diode_open entry is added.
+       The patch of startup_diode_open opens P2 only (the foot switch of
+       P1's bias resistor and the small PMOS). Its copy was run at tt alone,
+       not at ss_cold and ss_hot: the output climbs to 0.791 V through P1's
+       drain junction and the well switch, under V_on, and never hands over
+       (design note Start-up).
    * - R10
      - medium
      - Each filter testbench started from an operating point, where ngspice
@@ -234,13 +240,13 @@ as well.
        of the link into 160 ohm. No bench started into 160 ohm.
      - V_on is held 200 mV under the passive plateau at 160 ohm at every
        corner, and the sizing tool reports that margin (Start-up).
-     - Partly built. The detector keeps V_on 56 to 94 mV under the bounds
-       that the architecture's table of the compensated plateau sets at
-       160 ohm, at all five corners (bench/detector.sp, detector_hysteresis
-       and startup_current rows). The plateau of our own netlist and the
-       start-up testbenches come with the start-up issue, so
-       startup_160_handovers, startup_160_lift and relink_160_handovers stay
-       on signoff/pending.
+     - In part. The passive testbench on our netlist gives 1.984 to
+       2.284 V at 160 ohm at four corners, and V_on sits 224 to 304 mV under
+       it there (design note Start-up). At ss and -40 C the start into
+       160 ohm stalls at 0.671 V, under one threshold of VDDA, so
+       startup_160 fails there (miss:avd:passive_plateau and the
+       startup_160 rows on signoff/pending). The sizing tool does not
+       report the margin yet (unbuilt:sizer:predictions).
    * - R14
      - high
      - The steady-state solver balanced P1's charge against the load charge
@@ -335,9 +341,12 @@ architecture in one pass, by reading only. Five faults could be shown.
        on cycle means, the delay and calibration benches simulate one cell,
        and startup_160 and relink_160 run at tt and ss_hot. About 9,400
        cycles, so c must be 0.35 core-seconds or less (CI budget).
-     - .ci/run prints the stage times. The design note CI budget spreads the
-       cycles over the testbenches at the measured and the budgeted cost.
-       The benches themselves are not built yet.
+     - .ci/run prints the stage times, and bench/run_times.tcl the cycles
+       and core-seconds of every load and start-up run (doc/ci_budget.rst).
+       Settling is judged on cycle means, through a fitted line because
+       they scatter by 3 to 6 mV on 10 nF, every 5 us rather than once at
+       20 us, to fit two cores; startup_160 and relink_160 run at tt and
+       ss_cold (B4).
    * - R16
      - medium
      - The C_IN balance used forward charges only, so a mismatch sample with
@@ -356,8 +365,10 @@ architecture in one pass, by reading only. Five faults could be shown.
        row of ours at the corner of least margin.
      - startup_160 holds handovers at 1 and lift_v at 0.5 V or more, and
        3.0 V stays a row at 500 ohm only.
-     - Not built yet. The rows startup_160_handovers and startup_160_lift
-       are in signoff/avd.toml and wait on signoff/pending.
+     - startup_160 prints lift_v, held at 0.5 V by startup_160_lift, and
+       startup_final holds 3.0 V at 500 ohm only. At ss and -40 C the start
+       into 160 ohm stalls passive, so the row fails there and stands on
+       signoff/pending.
    * - R18
      - medium
      - The power wiring was sized for about 60 mA peak. The real peaks are
@@ -746,18 +757,20 @@ built against each.
      - The replica, its resistor and its capacitor sit on the switch gate,
        and N2 and P2 switch the branches at their rail ends, with a small
        PMOS on SUB holding P1's gate low.
-     - Built in netlist/avd_startup.spice as the architecture describes it
-       (design note The doubler as a whole). Its passive plateau is measured
-       by the start-up issue's passive testbench, not yet.
+     - Built in netlist/avd_startup.spice, with the rail switches and the
+       small PMOS at 40 um; at 1 and 2 um the plates floated and the
+       output stalled at 0.50 V at tt and 160 ohm. bench/passive.sp
+       measures the plateau at five corners against the architecture's
+       table (design note Start-up); ss and -40 C at 160 ohm stalls at
+       0.671 V (miss:avd:passive_plateau).
    * - B2
      - high
      - With an equal-split divider CMP_CAL decides at VDDA / 2, where neither
        pair has room for its tail at V_off.
      - A divider at one eighth and a PMOS pair.
-     - Built in the comparators' issue (cal_swing at 1.6 V). Our detector's
-       lowest V_off is 1.585 V (ss and 100 C), near the 1.6 V at which
-       cal_swing holds, so the row must move to V_off with the start-up
-       issue (see D3 below).
+     - Built in the comparators' issue. cal_swing, swing_n1 and swing_p1
+       now run at 1.5 V, under the detector's lowest V_off (1.534 V at ss
+       and 100 C).
    * - B3
      - medium
      - Rounds of three runs each would take 1,820 cycles where the budget
@@ -772,15 +785,17 @@ built against each.
      - The least V_on margin is at ss and -40 C, but startup_160 and
        relink_160 ran at ss and 100 C.
      - Run them at tt and ss and -40 C.
-     - Open with the start-up testbenches. With our detector the margins
-       are 56 to 94 mV against the architecture's table at every corner
-       (D8 below).
+     - startup_160 and relink_160 run at tt and ss_cold. With our netlist
+       the least margin among the corners that start is at ff and 100 C
+       (224 mV), and ss and -40 C does not reach its plateau at all.
    * - B5
      - low
      - A dead output drifts by more than 0.1% of its microvolts in 2 us, so
        a doubler that never hands over runs to 102 us.
      - Settling allows 0.1% or 1 mV, whichever is larger.
-     - Open with the start-up testbenches.
+     - bench/startup_measure.tcl takes the larger of 0.1% and 1 mV, with a
+       test of a dead output at microvolts (tests/startup_measure.test).
+       The startup_diode_open copy settled at 20 us.
 
 Sixth round
 -----------
@@ -841,8 +856,7 @@ What we did with each is in the last column.
      - V_off of our detector is 1.585 V at ss and 100 C and 1.587 V at ff and
        100 C, under the 1.6 V at which the swing rows hold.
      - Run the swing rows at 1.55 V at the hot corners.
-     - Open, for the start-up issue, which moves the swing rows to the lowest
-       V_off.
+     - The swing rows run at 1.5 V, under the lowest V_off (1.534 V).
    * - D4
      - medium
      - The well pumped by P1's rising gate drains into VOUT after P1 opens, 4
@@ -856,7 +870,8 @@ What we did with each is in the last column.
      - von_above_passive changes R1; with our detector V_on grows faster than
        linearly with R1 (about 3.07 V at tt for 240 um).
      - Patch R1 to 240 um.
-     - Open, for the start-up issue, which plants that fault.
+     - tests/faults/von_above_passive.patch sets R1 to 240 um; its copy
+       settled passive at 2.430 V at tt without a hand-over.
    * - D6
      - medium
      - A step of injected current through C_IN restarts the integration and
@@ -881,7 +896,9 @@ What we did with each is in the last column.
      - With our detector the least V_on margin is at ss and 100 C, not at ss
        and -40 C, so the corners of startup_160 and relink_160 are off.
      - Run them at ss and 100 C as well.
-     - Open, for the start-up issue.
+     - Not taken: with our netlist the margin at ss and 100 C is 304 mV,
+       the largest, and ss and -40 C stalls before V_on, so the rows stay
+       at tt and ss_cold.
    * - D9
      - low
      - With the third well device the closing edge still forward-biases P1's
@@ -929,14 +946,16 @@ What we did with each is in the last column.
      - On a fast fall of VDDA the detector releases 0.26 to 0.35 V below its
        static V_off.
      - Record VDDA at SU's rise in relink_160.
-     - Open, for the start-up issue.
+     - Not built: relink_160 prints the V_on of the hand-over but not VDDA
+       at SU's rise.
    * - D15
      - low
      - Below about 1.0 to 1.2 V of VDDA, SU and SUB both sit at 0.6 to 0.7 of
        VDDA in the review's deck, so the small PMOS cannot hold P1's gate
        low at ss and -40 C.
      - A weak pull-down on SUB.
-     - Open, for the start-up issue, whose testbenches start from 0 V.
+     - Taken in the start-up issue after startup_160 stalled at ss and
+       -40 C from 0 V (C1 of the seventh round below).
 
 The review also worked cases that held: V_on under every bound with 56 to
 94 mV to spare and a sigma of 11.4 mV over 24 of its own seeds, hysteresis of
@@ -944,3 +963,112 @@ The review also worked cases that held: V_on under every bound with 56 to
 device off in every mode but P1's conduction, the caps of six plus two and
 four plus two cycles, and the timing of the injection, which ends 1.6 ns
 before the rising zero crossing.
+
+Seventh round
+-------------
+
+The start-up issue changed the architecture in four places: the bias core
+of each comparator runs in passive mode as well, the rail switches of the
+gate bias and the small PMOS are 40 um wide, V_on is about 3% lower, and the
+start-up testbenches judge settling on a line fitted to the cycle means, in
+steps of 5 us, with a hand-over counted as a fall of SU through a band with
+VDDA at 1.2 V or more. A fresh review was given only the architecture and a
+note of these changes. It worked cases by hand, with a per-cycle charge model
+of its own and a few operating points on the kit models, and found ten
+faults. Its numbers are its own, not runs of the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix proposed
+     - What we did
+   * - C1
+     - high
+     - At ss and -40 C into 160 ohm the start from 0 V stalls at 0.671 V,
+       under every V_on, and a link lost for about 11 us at 160 ohm would
+       leave the doubler there too.
+     - Give the detector a defined passive state under 1.2 V of VDDA.
+     - A resistor of about 1.5 Mohm (xhigh_po, XRSUB) pulls SUB to VSS, as
+       finding D15 proposed. In prototype runs of 20 us at ss and -40 C
+       into 160 ohm the output then passed the stall, handed over once and
+       reached 3.28 V, with 1 and with 1.5 Mohm (design note Start-up). It
+       adds about 3 uA to the detector's current at 4.0 V.
+   * - C2
+     - medium
+     - The stated cause of the stall does not add up: with P1's gate at
+       1.98 V and VD near 3.5 V, P1 would pass far more than the load.
+     - Probe the currents of both switches by sign.
+     - Not probed. The design note now gives the cause only as far as the
+       runs show it: SUB sat at 0.2 to 0.5 V, the rail switches did not
+       conduct, and a defined SUB removes the stall.
+   * - C3
+     - medium
+     - Between 1.0 and 1.2 V of VDDA the drivers may not be forced off,
+       because SUB is not defined.
+     - A supply-good signal, and a slow ramp of VDDA that checks every
+       switch gate.
+     - The pull-down on SUB holds it low there. No ramp testbench of the
+       switch gates is built.
+   * - C4
+     - medium
+     - A relaxation oscillation of hand-over and fall-back with a period of
+       1.5 us can give a flat fitted line at a few percent of its phases.
+     - Require no SU edge in the window as well.
+     - Taken: a run counts as settled only with no edge of SU in the last
+       2 us (tests/startup_measure.test, settle-7 and settle-8).
+   * - C5
+     - medium
+     - A scatter of 3 to 6 mV in the cycle means on 10 nF is 6 to 12% of
+       the charge at 500 ohm, which a periodic steady state does not have.
+     - Integrate over exact periods, print pulse counts, then set the
+       tolerance.
+     - Open. The means are taken over exact periods of the input; the pulse
+       counts of the start-up testbenches are not printed.
+   * - C6
+     - medium
+     - relink_160 read its output before the stop from a state still
+       carrying about a quarter of the start point's error.
+     - Stop the tank only once settled.
+     - The tank now stops after 40 cycles instead of 27, and the 13 cycles
+       before the stop are read. Whether that state has settled is not
+       judged.
+   * - C7
+     - low
+     - Stopping at a zero crossing holds VIN at CMP_CAL's decision point for
+       1.51 us.
+     - Let the tank decay over five cycles.
+     - Open.
+   * - C8
+     - low
+     - A dip of SU to 0.4 of VDDA can enable the comparators briefly without
+       being counted.
+     - Count crossings of half of VDDA that last 20 ns.
+     - Open.
+   * - C9
+     - low
+     - The plateau at 500 ohm lies 0.11 to 0.32 V under the review's own
+       runs, and the 160 ohm margin at ff and 100 C is the least.
+     - List V_on, V_off and the margin per corner, and find the extra load.
+     - The design note Start-up lists them per corner and gives the
+       backward conduction of the biased switches as the cause at 500 ohm,
+       from one run with wider replicas.
+   * - C10
+     - low
+     - The swing rows at 1.5 V sat only 34 mV under the lowest V_off, with
+       no mismatch or crossing runs of V_off.
+     - Run them lower.
+     - The swing rows now run per group of corners, each just under its own
+       V_off (1.6 V at tt, 1.5 V hot, 1.7 V cold). At 1.5 V the cold corners
+       failed (P1's swing 7.2% at ff and -40 C, cal_swing 89.7% at ss and
+       -40 C, a study run of this issue). No mismatch run of V_off exists.
+
+The review also worked cases that held: the running bias cores move the
+plateau by under 1 mV and turn no switch on above 1.2 V, the hand-over gap of
+61 ns costs up to about 126 mV against a hysteresis of 222 mV, relink_160
+brings VOUT under V_off in 0.9 to 1.1 us at both of its corners, both
+start-up faults still stop with handovers = 0 and no t90_us, and a slow
+passive creep counts as settled only within about 11 mV of its plateau.

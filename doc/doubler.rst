@@ -52,9 +52,10 @@ switches of N1's branch and P2 for those of P1's branch, each at a rail end:
 PMOS devices on SUB to VDDA and NMOS devices on SU to VSS, and the far plate
 of each capacitor to its rail. The small PMOS on SUB holds P1's gate within a
 threshold of VSS while the replica has no headroom. In active mode every one
-of these switches is off and the plates float. The passive plateau of this
-netlist and the start-up itself are measured by the start-up testbenches,
-which are not built yet.
+of these switches is off and the plates float. The rail switches and the
+small PMOS are 40 um wide. The passive plateau of this netlist, the
+detector's thresholds against it and the start-up itself are in the design
+note Start-up.
 
 Well switch
 -----------
@@ -261,7 +262,8 @@ moved the threshold of CMP_P's signal device, so the two causes were not
 separated.
 
 The detector testbench (bench/detector.sp, a 200 us ramp of VDDA each way)
-gave, in the same CI run:
+gave, in the same CI run, with the top resistor of the divider at 120 um
+(it is 112 um since the start-up issue, design note Start-up):
 
 =======  =====  =====  ==========  ==========  ===========================
 Corner   V_on   V_off  Hysteresis  Current at  Bound on V_on from the
@@ -275,8 +277,8 @@ ff_cold  2.056  1.800  0.256       4.56        2.15
 =======  =====  =====  ==========  ==========  ===========================
 
 The bound is 200 mV under the compensated plateau at 160 ohm of the
-architecture's table. The plateau of our own netlist comes with the start-up
-testbenches and is not measured yet.
+architecture's table. The plateau of our own netlist is in the design note
+Start-up.
 
 The long run
 ------------

@@ -131,14 +131,14 @@ starts in the active steady state at 160 ohm from the sizing tool's start
 point, stops the tank at a zero crossing about 2 us in, and restarts it
 20.5 cycles (1.51 us) later.
 
-Every 10 us (from the restart for relink_160) the bench judges the run. It
+Every 5 us (from the restart for relink_160) the bench judges the run. It
 stops once VOUT has settled, whether or not SU has fallen, and otherwise runs
 on to 102 us. Settled means that a straight line fitted to the cycle means of
 VOUT over the last 2 us moves by no more than 0.1% of the output or 1 mV,
 whichever is larger. The architecture judges the cycle means themselves and
 once at 20 us. We fit a line because the cycle means of an active doubler on
 10 nF scatter by 3 to 6 mV from cycle to cycle (0.1% is 3.5 mV at 500 ohm),
-so no working start would ever count as settled, and we judge every 10 us
+so no working start would ever count as settled, and we judge every 5 us
 because the CI budget on two cores has no room for a 20 us segment at every
 corner (CI budget). A hand-over is a fall of SU from above 0.7 to under
 0.3 of VDDA, with VDDA at 1.2 V or more; under that the detector's outputs

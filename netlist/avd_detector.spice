@@ -29,4 +29,9 @@ XSUP SU active VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5
 XSUN SU active VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5
 XSUBP SUB passive VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5
 XSUBN SUB passive VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5
+
+* About 1.5 Mohm holds SUB low while VDDA is under a threshold and the
+* inverters leave it at a fifth to a half of VDDA. A floating SUB kept the
+* rail switches of the gate bias off and stalled a cold start into 160 ohm.
+XRSUB SUB VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=260
 .ends avd_detector

@@ -176,6 +176,16 @@ test settle-6 {a ramp of 3.2 mV under a scatter of 6 mV does not settle} -body {
     figure [startmeasure::figures $data $period] settled
 } -result 0
 
+test settle-7 {a flat line with a fall back and a second hand-over in the window does not settle} -body {
+    set figures [startmeasure::figures [start {0 0 4 2.0 5 2.1 7 3.5 10 3.5} {5 8.5 8.7}] $period]
+    list [figure $figures handovers] [figure $figures settled] [figure $figures quiet]
+} -result {2 0 0}
+
+test settle-8 {the same edges before the window leave it settled} -body {
+    set figures [startmeasure::figures [start {0 0 4 2.0 5 2.1 7 3.5 10 3.5} {5 7.5 7.7}] $period]
+    list [figure $figures handovers] [figure $figures settled]
+} -result {2 1}
+
 test run-on-1 {the bench runs on exactly when the output has not settled} -body {
     list [startup::run_on {handovers 1 settled 1}] [startup::run_on {handovers 1 settled 0}] \
         [startup::run_on {handovers 0 settled 1}] [startup::run_on {handovers 0 settled 0}]

@@ -6,7 +6,7 @@ A sizing tool in plain Tcl chooses the switch widths. It writes gm/ID and Ron ta
 
 The comparators CMP_N and CMP_P, the gate drivers of N1 and P1 and the calibration comparator CMP_CAL with its CTL lines are hand-written SPICE in netlist/, of kit devices only, and are not drawn yet. The delay testbench drives each comparator and its driver into its real switch array with VD on sine segments of the design's slope, and prints both delays of each switch, the trip points in each state, the current drawn from VD and the supply currents. The calibration testbench runs CMP_CAL on a 2 V, 13.56 MHz VIN with both comparators and drivers on its lines, and prints the settling of every line and the control current. The design note "Comparators, drivers and the calibration comparator" in doc/ describes them.
 
-The doubler as a whole is the subcircuit avd in netlist/avd.spice: both arrays, the comparators, drivers and CMP_CAL, the start-up cell (detector and the compensated bias of both switch gates), the gate keepers and the well switch of P1. It is not drawn yet, so its rows hold on the schematic. The load testbenches load_500, load_160 and load_light run it at 500 ohm, 160 ohm and 1 mA with C_IN = 100 nF and C_L = 1 uF, and find the periodic steady state by Newton rounds of one simulated cycle each on one continuous transient (bench/load.tcl, which signoff runs as a command). The detector testbench ramps VDDA and prints the start-up thresholds. The design note "The doubler as a whole" in doc/ describes the doubler, the method and the figures.
+The doubler as a whole is the subcircuit avd in netlist/avd.spice: both arrays, the comparators, drivers and CMP_CAL, the start-up cell (detector and the compensated bias of both switch gates), the gate keepers and the well switch of P1. It is not drawn yet, so its rows hold on the schematic. The load testbenches load_500, load_160 and load_light run it at 500 ohm, 160 ohm and 1 mA with C_IN = 100 nF and C_L = 1 uF, and find the periodic steady state by Newton rounds of one simulated cycle each on one continuous transient (bench/load.tcl, which signoff runs as a command). The detector testbench ramps VDDA and prints the start-up thresholds. The start-up testbenches startup and startup_160 start the doubler from 0 V into 500 and 160 ohm with C_L = 10 nF, relink_160 stops the tank for 1.5 us at 160 ohm, and the passive testbench measures the passive plateau with the start-up cell held passive (bench/startup.tcl and bench/passive.sp). The design notes "The doubler as a whole" and "Start-up" in doc/ describe the doubler, the method and the figures.
 
 ## Commands
 
@@ -34,7 +34,7 @@ The process kit is sky130A under `$PDK_ROOT`, which must be set, as must `$PYTHO
 
 ## Sign-off
 
-`signoff run signoff/avd.toml` checks the design against the limits in signoff/avd.limits.toml, which are copied unchanged from the project's lock. Items that are not built or not met yet stand on signoff/pending with their reasons, and CI prints that list. Only a run whose last line is SIGNOFF PASS is signed off. A test case of ours that fails stays in and stands on signoff/pending as a row miss:AREA:CASE with its reason. tests/all.tcl and the prediction check count such a case as a listed miss, and they fail when a listed case passes, so that its row goes. At present the verdict is SIGNOFF OPEN, because no cell but the two arrays is drawn, the start-up testbenches are not built, and one own row (balance_160 at ff and -40 C) is not met; all of them stand on signoff/pending.
+`signoff run signoff/avd.toml` checks the design against the limits in signoff/avd.limits.toml, which are copied unchanged from the project's lock. Items that are not built or not met yet stand on signoff/pending with their reasons, and CI prints that list. Only a run whose last line is SIGNOFF PASS is signed off. A test case of ours that fails stays in and stands on signoff/pending as a row miss:AREA:CASE with its reason. tests/all.tcl and the prediction check count such a case as a listed miss, and they fail when a listed case passes, so that its row goes. At present the verdict is SIGNOFF OPEN, because no cell but the two arrays is drawn and some own rows are not met (balance_160 at ff and -40 C, and the start into 160 ohm at ss and -40 C, which stalls in passive mode); all of them stand on signoff/pending.
 
 ## Folders
 
