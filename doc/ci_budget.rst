@@ -307,3 +307,39 @@ extracted again, moved by up to 8 ps, the swings of the drivers by up to
 0.04 uA. The margin is 22 minutes; the start-up, link-loss and passive
 testbenches still to come must fit in it.
 
+
+The start-up testbenches
+------------------------
+
+The start-up testbenches run the doubler on the schematic from 0 V (startup
+at five corners, startup_160 at tt and ss_cold) and from the active state
+(relink_160 at tt and ss_cold), each judged every 5 us and stopped once
+settled (design note Start-up). In the CI run of commit bf031a9 (8 cores,
+a clean clone, while study runs of this issue held two to four more cores)
+they took:
+
+==================================  =====  =======  ============  ==========  ============
+Testbench, CI run of commit bf031a9  Runs   Cycles   Wall (s)      Core-s      Architecture
+                                                                               (cycles)
+==================================  =====  =======  ============  ==========  ============
+startup, five corners                5      1,016    1,380         1,351       1,360
+startup_160, tt and ss_cold          2      339      264           256         540
+relink_160, tt and ss_cold           2      256      251           248         640
+startup_diode_open and               2      -        -             -           540
+von_above_passive, tt
+==================================  =====  =======  ============  ==========  ============
+
+A cycle of these runs costs 0.71 to 1.46 transient core-seconds, less in
+the passive phase than in the active one and less than a cycle of the load
+testbenches (3.6 to 5.0), which run at reltol = 1e-4 with gear. The runs of
+startup stop at 10 to 20 us, so they use 75% of the architecture's 1,360
+cycles. The two fault runs are part of the faults stage, which took 158 s
+for its six items; each fault copy settles passive by 20 us and stops there
+(design note Start-up). The passive testbench runs only outside CI, 40 us
+at each of ten corner and load pairs, about 300 core-seconds each.
+
+A first form judged each run once at 20 us, as the architecture does. Four
+runs of startup cost 1,293 core-seconds that way against 1,151 now, and the
+whole of the start-up testbenches would have added about 35 core-minutes to
+the 37.6 minutes of two cores measured at commit 4207c54, which would not
+have fitted in the 60.

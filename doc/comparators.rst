@@ -68,9 +68,13 @@ narrow-width effect moved the ratio so far in weak inversion that CMP_N
 stayed on at 1.6 V at ss and -40 C. The loads of those stages come from a
 reference diode of the same length as they (XMBF), for the same reason.
 
-The bias core (XMQ1, XMQ2, XMQP, XMBP, XMBNP and XMBN, started by XRSTART
-straight from VDDA) also runs in passive mode, and SU and SUB switch off only
-the lines behind it. When the core was started at the hand-over, its long
+The bias core (XMQ1, XMQ2, XMQP, XMBP, XMBNP and XMBN, started through
+XMEN and XRSTART) also runs in passive mode, and SU and SUB switch off only
+the lines behind it. XMEN, XMQOFF, XMBPOFF and XMBNOFF, which gated the core
+with SU and SUB, keep their places with their gates tied so that the core
+stays on. With the four left out, the delay testbench at ff and 100 C and
+4.0 V and one mismatch sample of load_500 at tt stopped on a timestep too
+small in the CI run of commit bf031a9. When the core was started at the hand-over, its long
 mirrors took 0.5 to 1.1 us to slew, while at 160 ohm on 10 nF VOUT falls from
 V_on to V_off in about 0.5 us, so the doubler fell back to passive four times
 at tt before it lifted. With the core running, CMP_N fires 25 ns and CMP_P

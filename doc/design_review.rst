@@ -241,12 +241,11 @@ as well.
      - V_on is held 200 mV under the passive plateau at 160 ohm at every
        corner, and the sizing tool reports that margin (Start-up).
      - In part. The passive testbench on our netlist gives 1.984 to
-       2.284 V at 160 ohm at four corners, and V_on sits 224 to 304 mV under
-       it there (design note Start-up). At ss and -40 C the start into
-       160 ohm stalls at 0.671 V, under one threshold of VDDA, so
-       startup_160 fails there (miss:avd:passive_plateau and the
-       startup_160 rows on signoff/pending). The sizing tool does not
-       report the margin yet (unbuilt:sizer:predictions).
+       2.308 V at 160 ohm, and V_on sits 224 to 306 mV under it at every
+       corner (design note Start-up). startup_160 hands over once and lifts
+       by 1.28 to 1.35 V at tt and ss_cold in the CI run of commit bf031a9.
+       The sizing tool does not report the margin yet
+       (unbuilt:sizer:predictions).
    * - R14
      - high
      - The steady-state solver balanced P1's charge against the load charge
@@ -366,9 +365,8 @@ architecture in one pass, by reading only. Five faults could be shown.
      - startup_160 holds handovers at 1 and lift_v at 0.5 V or more, and
        3.0 V stays a row at 500 ohm only.
      - startup_160 prints lift_v, held at 0.5 V by startup_160_lift, and
-       startup_final holds 3.0 V at 500 ohm only. At ss and -40 C the start
-       into 160 ohm stalls passive, so the row fails there and stands on
-       signoff/pending.
+       startup_final holds 3.0 V at 500 ohm only. In the CI run of commit
+       bf031a9 lift_v is 1.35 V at tt and 1.28 V at ss and -40 C.
    * - R18
      - medium
      - The power wiring was sized for about 60 mA peak. The real peaks are
@@ -761,8 +759,9 @@ built against each.
        small PMOS at 40 um; at 1 and 2 um the plates floated and the
        output stalled at 0.50 V at tt and 160 ohm. bench/passive.sp
        measures the plateau at five corners against the architecture's
-       table (design note Start-up); ss and -40 C at 160 ohm stalls at
-       0.671 V (miss:avd:passive_plateau).
+       table (design note Start-up). At ss and -40 C into 160 ohm it
+       stalled at 0.671 V until a pull-down on SUB was added (C1 of the
+       seventh round); it is 2.308 V since.
    * - B2
      - high
      - With an equal-split divider CMP_CAL decides at VDDA / 2, where neither
@@ -786,8 +785,8 @@ built against each.
        relink_160 ran at ss and 100 C.
      - Run them at tt and ss and -40 C.
      - startup_160 and relink_160 run at tt and ss_cold. With our netlist
-       the least margin among the corners that start is at ff and 100 C
-       (224 mV), and ss and -40 C does not reach its plateau at all.
+       the least margin is at ff and 100 C (224 mV), which neither runs
+       (D8 below).
    * - B5
      - low
      - A dead output drifts by more than 0.1% of its microvolts in 2 us, so
@@ -897,8 +896,9 @@ What we did with each is in the last column.
        and -40 C, so the corners of startup_160 and relink_160 are off.
      - Run them at ss and 100 C as well.
      - Not taken: with our netlist the margin at ss and 100 C is 304 mV,
-       the largest, and ss and -40 C stalls before V_on, so the rows stay
-       at tt and ss_cold.
+       one of the largest. The least is at ff and 100 C (224 mV), where
+       startup_160 and relink_160 do not run; the rows stay at tt and
+       ss_cold as the architecture names them.
    * - D9
      - low
      - With the third well device the closing edge still forward-biases P1's
@@ -996,7 +996,9 @@ faults. Its numbers are its own, not runs of the repository.
        finding D15 proposed. In prototype runs of 20 us at ss and -40 C
        into 160 ohm the output then passed the stall, handed over once and
        reached 3.28 V, with 1 and with 1.5 Mohm (design note Start-up). It
-       adds about 3 uA to the detector's current at 4.0 V.
+       adds about 3 uA to the detector's current at 4.0 V. In the CI run of
+       commit bf031a9 startup_160 at ss and -40 C hands over once and ends
+       at 3.282 V.
    * - C2
      - medium
      - The stated cause of the stall does not add up: with P1's gate at

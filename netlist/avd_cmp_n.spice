@@ -8,17 +8,25 @@
 * The bias core runs in passive mode too, and SU switches off only the lines
 * behind it. Started at the hand-over, its long mirrors took 0.5 to 1 us to
 * slew, longer than VOUT takes to fall from V_on to V_off at 160 ohm.
+* XMEN and the three devices ending in OFF used to gate the core with SU and
+* SUB, and now have their gates tied to the level that keeps the core on.
+* Without them the delay testbench at ff and 100 C and one mismatch sample
+* of load_500 stopped on a timestep too small.
 * The static mirrors are long (8.5 um PMOS, 10 um NMOS), so that the currents
 * they copy match to about 1%. A width other than the unit's sets the current
 * of that branch, as for XMLOAD and the reference current of the input pair.
-XRSTART VDDA loop_y VSS sky130_fd_pr__res_xhigh_po_0p35 L=600
+XMEN start VSS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5
+XRSTART start loop_y VSS sky130_fd_pr__res_xhigh_po_0p35 L=600
 XMQ1 loop_y loop_x VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1
 XMQ2 bias_p loop_y loop_x VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1
 XRBIAS loop_x VSS VSS sky130_fd_pr__res_xhigh_po_0p69 L=140.3
 XMQP loop_y bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=6 L=8.5
+XMQOFF loop_y VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5
 XMBP bias_p bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=6 L=8.5
+XMBPOFF bias_p VDDA VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5
 XMBNP bias_n bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=6 L=8.5
 XMBN bias_n bias_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=10
+XMBNOFF bias_n VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5
 
 * separate references for the switched offset and hold currents, so that
 * their switching does not kick the lines of the load and the gain stage
