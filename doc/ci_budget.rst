@@ -338,8 +338,8 @@ for its six items; each fault copy settles passive by 20 us and stops there
 (design note Start-up). The passive testbench runs only outside CI, 40 us
 at each of ten corner and load pairs, about 300 core-seconds each.
 
-A first form judged each run once at 20 us, as the architecture does. Four
-runs of startup cost 1,293 core-seconds that way against 1,151 now, and the
-whole of the start-up testbenches would have added about 35 core-minutes to
-the 37.6 minutes of two cores measured at commit 4207c54, which would not
-have fitted in the 60.
+Judged every 10 us, in study runs of commit 3830f45 with the same
+netlists but for the pull-down on SUB and the comparators' bias, startup at
+ss_hot, ss_cold, ff_hot and ff_cold took 1,293 core-seconds against 1,009 in
+the run above at 5 us. Judged once at 20 us, as the architecture does, every
+working start would run 20 us at least, about 270 cycles each.
