@@ -105,11 +105,11 @@ ff_cold  2.498     2.69            2.284     2.35            0.301
 =======  ========  ==============  ========  ==============  ============
 
 At 160 ohm the plateau lies within 0.12 V of the architecture's table at
-four corners, and V_on is at least 224 mV under it at every corner. Two
-differences are over 0.15 V.
+every corner, and V_on is at least 224 mV under it. At 500 ohm four
+corners differ by more than 0.15 V.
 
-At 500 ohm our plateau is 0.17 V low at tt and at ss and 100 C and 0.32 V low
-at ff and 100 C. The replica of 2/0.5 biases each switch gate close to its
+At 500 ohm our plateau is 0.17 V low at tt and at ss and 100 C, 0.19 V low
+at ff and -40 C and 0.32 V low at ff and 100 C. The replica of 2/0.5 biases each switch gate close to its
 threshold, so each switch also conducts backwards, by about its replica's
 current times the width ratio, and that loss weighs more where the forward
 current is small. A prototype run at tt with replicas of 40/0.5, and so gates
@@ -237,8 +237,12 @@ doubler falls under V_off during the stop and hands over again at 2.03 and
 Faults
 ------
 
-Each start-up fault was run once at tt on a patched copy of the tree before
-its entry was added (``signoff sim signoff/avd.toml startup --corner tt --schematic``).
+Each start-up fault was run once at tt on a patched copy of the tree of
+commit 3830f45 before its entry was added
+(``signoff sim signoff/avd.toml startup --corner tt --schematic``). That
+tree had neither the pull-down on SUB nor the running bias cores. The faults
+check of the CI run of commit bf031a9, which has both, caught each of them
+on its row.
 
 ==================  ================================  ==================================
 Fault               Figure of the patched copy        Row that fails
