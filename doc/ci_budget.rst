@@ -343,3 +343,17 @@ netlists but for the pull-down on SUB and the comparators' bias, startup at
 ss_hot, ss_cold, ff_hot and ff_cold took 1,293 core-seconds against 1,009 in
 the run above at 5 us. Judged once at 20 us, as the architecture does, every
 working start would run 20 us at least, about 270 cycles each.
+
+Two cores with the start-up testbenches
+---------------------------------------
+
+``.ci/run`` ran once under ``taskset -c 0,1`` on a clean clone of commit
+b2bfe02, with an empty HOME, while another CI run of the same commit held
+cores 2 to 7. It took 59 minutes 54 s of wall time (``/usr/bin/time``),
+6 s inside the 60, and ended with exit 1 and SIGNOFF FAIL on one mismatch
+sample of load_500 (README). ``make test`` took 3,594 s, the spec check
+3,068 s and the faults 343 s. The start-up testbenches took 1,737
+core-seconds (startup 1,155, startup_160 294, relink_160 287), the delay
+and calibration testbenches 2,775 s of wall time. The spec check grew by
+about 1,200 s against the run of commit 4207c54, and no margin is left
+for the testbenches still to come.
