@@ -996,7 +996,7 @@ faults. Its numbers are its own, not runs of the repository.
        finding D15 proposed. In prototype runs of 20 us at ss and -40 C
        into 160 ohm the output then passed the stall, handed over once and
        reached 3.28 V, with 1 and with 1.5 Mohm (design note Start-up). It
-       adds about 3 uA to the detector's current at 4.0 V. In the CI run of
+       adds 1.8 to 2.5 uA to the detector's current at 4.0 V. In the CI run of
        commit bf031a9 startup_160 at ss and -40 C hands over once and ends
        at 3.282 V.
    * - C2
