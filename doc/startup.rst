@@ -145,8 +145,9 @@ PMOS and the PMOS switches on SUB conduct as soon as VDDA passes their
 threshold, the gate capacitors hold, and the output climbs to the hand-over.
 We did not split the currents of the switches by sign in the stalled run,
 so how the charge of P1 was returned there is not shown. The design keeps
-1.5 Mohm, which adds 1.8 to 2.5 uA at 4.0 V (detector runs before and after it). With it the passive plateau
-at ss and -40 C into 160 ohm is 2.308 V
+1.5 Mohm, which adds 1.8 to 2.5 uA at 4.0 V (detector runs before and
+after it). With it the passive plateau at ss and -40 C into 160 ohm is
+2.308 V
 (``signoff sim signoff/avd.toml passive --corner ss_cold --at rload=160 --schematic``
 on the netlists of commit bf031a9). The other entries of the table come
 from the netlists without the pull-down, where SUB is defined by the time
