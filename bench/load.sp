@@ -42,6 +42,13 @@ Binj_cl 0 vout I = v(inj_cl)*v(inj_gate)
 .ic v(vd)={v_cin0 + vin0} v(vout)={vout0} v(xavd.cal)=0 v(xavd.gn)=0 v(xavd.gp)={vout0}
 + v(xavd.xdrv_n.enable)=0 v(xavd.xdrv_n.fired)={vout0} v(xavd.xdrv_p.enable)=0 v(xavd.xdrv_p.fired)={vout0}
 
+* The bias lines, offset nodes and start-up nodes take a few cycles to
+* settle from the operating point. A mismatch sample, which has fewer cycles
+* than a corner, starts each node of the doubler from its own operating point
+* moved by as much as the cycles at tt move that node; a corner starts from
+* the operating point.
+@START_NODES@
+
 * Without a hint the operating point at ss and 100 C put the gate of CMP_N's
 * signal device 115 V above its reference, where the kit's xhigh_po model of
 * the offset resistor turns negative. There, CMP_N holds N1 on for a whole

@@ -51,6 +51,10 @@ namespace eval load {
     variable start_offset ""
     variable settle_s 3.5e-9
 
+    # nodes inside the doubler that the deck's .ic sets from the state; a
+    # mismatch sample takes every other node of the doubler from the tt run
+    variable deck_nodes {xavd.cal xavd.gn xavd.gp xavd.xdrv_n.enable xavd.xdrv_n.fired xavd.xdrv_p.enable xavd.xdrv_p.fired}
+
     variable log ""
     variable pipe ""
     variable sent 0
@@ -122,8 +126,20 @@ proc load::start {settings} {
             fail START "a mismatch sample starts from the solution at tt, and there is none at $path; make writes it before sign-off"
         }
         set solution [dictfile::read $path]
-        dictfile::require $path $solution {state jacobian}
+        dictfile::require $path $solution {state jacobian nodes operating_point}
+        foreach key {nodes operating_point} {
+            set pairs [dict get $solution $key]
+            if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+                fail START "$path: $key is not a list of pairs of a node and a voltage"
+            }
+            dict for {name value} $pairs {
+                if {![regexp {^xavd\.[^()\s#]+$} $name] || ![steady::is_number $value]} {
+                    fail START "$path: '$name $value' in $key is not a node of the doubler and its voltage"
+                }
+            }
+        }
         return [dict create state [dict get $solution state] jacobian [dict get $solution jacobian] \
+            nodes [dict get $solution nodes] operating_point [dict get $solution operating_point] \
             from "the solution at tt in [file tail $path]"]
     }
 
@@ -152,19 +168,26 @@ proc load::start {settings} {
             }
         }
         dict with values {}
-        return [dict create state [list $v_cin_v $vout_v] \
+        return [dict create state [list $v_cin_v $vout_v] nodes {} \
             jacobian [list [list $cin_per_v_cin $cin_per_vout] [list $cl_per_v_cin $cl_per_vout]] \
             from "the sizing tool's start point"]
     }
     fail START "$start_file has no row for $wanted (bench, corner and finger counts)"
 }
 
-proc load::deck {settings state} {
+proc load::deck {settings state {nodes {}}} {
     variable template
     variable c_in_f
     variable c_load_f
     variable phase_deg
     lassign $state v_cin vout
+    set start_nodes "* a corner starts from the operating point"
+    if {[dict size $nodes]} {
+        set start_nodes "* a mismatch sample starts the other nodes of the doubler from its operating\n* point moved as the cycles at tt move them"
+        dict for {name value} $nodes {
+            append start_nodes "\n.ic v($name)=[number $value]"
+        }
+    }
     set channel [open $template r]
     set text [read $channel]
     close $channel
@@ -176,7 +199,8 @@ proc load::deck {settings state} {
         @C_LOAD@ [number $c_load_f] \
         @PHASE0@ [number $phase_deg] \
         @V_CIN0@ [number $v_cin] \
-        @VOUT0@ [number $vout]] $text]
+        @VOUT0@ [number $vout] \
+        @START_NODES@ $start_nodes] $text]
     if {[regexp {@[A-Z0-9_]+@} $text left]} {
         fail DECK "$template: $left is not filled in"
     }
@@ -184,10 +208,10 @@ proc load::deck {settings state} {
 }
 
 # the deck of a run in its folder, from a start state
-proc load::write_deck {settings state} {
+proc load::write_deck {settings state {nodes {}}} {
     set path [file join [dict get $settings folder] load.sp]
     set channel [open $path w]
-    puts -nonewline $channel [deck $settings $state]
+    puts -nonewline $channel [deck $settings $state $nodes]
     close $channel
     return $path
 }
@@ -300,6 +324,81 @@ proc load::advance {settings time} {
     return $data
 }
 
+# The node voltages inside the doubler in a file of wrnodev, which must have
+# been recorded from time to time + window, as a dict; the nodes that the
+# deck sets from the state and the inner nodes of the kit's devices are left
+# out.
+proc load::read_nodes {file time window} {
+    variable deck_nodes
+    if {![file readable $file]} {
+        fail RUN "no node file at $file"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\* Recorded at simulation time:\s*(\S+)\s*$} $text -> recorded]
+            || ![steady::is_number $recorded]} {
+        fail RUN "$file gives no time at which it was recorded"
+    }
+    if {$recorded < $time || $recorded > $time + $window} {
+        fail RUN "$file was recorded at $recorded s, not within $window s after $time s"
+    }
+    set nodes [dict create]
+    foreach line [split $text \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {![regexp {^\.ic v\(([^()\s]+)\)\s*=\s*(\S+)\s*$} $line -> name value] || ![steady::is_number $value]} {
+            fail RUN "$file: cannot read the line '$line'"
+        }
+        if {[string match xavd.* $name] && [string first # $name] < 0 && $name ni $deck_nodes} {
+            dict set nodes $name $value
+        }
+    }
+    if {[dict size $nodes] == 0} {
+        fail RUN "$file holds no node of the doubler"
+    }
+    return $nodes
+}
+
+# the nodes of the doubler where the transient stands, just past time
+proc load::snapshot {settings name time} {
+    variable max_step_s
+    set file [file join [dict get $settings folder] $name.ic]
+    file delete $file
+    talk "wrnodev $file"
+    return [read_nodes $file $time [expr {2 * $max_step_s}]]
+}
+
+# The nodes of the doubler at the operating point from a state, with no
+# start nodes: a session of its own stops the transient at its first step.
+proc load::operating_point {settings state} {
+    variable max_step_s
+    set folder [file join [dict get $settings folder] op]
+    file mkdir $folder
+    open_session [write_deck [dict replace $settings folder $folder] $state]
+    talk "stop when time > 0" "tran [number $max_step_s] [number [expr {[dict get $settings period]}]] 0 [number $max_step_s]"
+    set nodes [snapshot [dict replace $settings folder $folder] op 0]
+    close_session
+    return $nodes
+}
+
+# A mismatch sample starts each node of the doubler at its own operating
+# point moved by as much as the cycles at tt moved that node from the
+# operating point at tt to the periodic state.
+proc load::start_nodes {own periodic operating} {
+    set nodes [dict create]
+    dict for {name value} $periodic {
+        foreach {what from} [list "the operating point at tt" $operating "the operating point of the sample" $own] {
+            if {![dict exists $from $name]} {
+                fail START "$name is not in $what"
+            }
+        }
+        dict set nodes $name [expr {[dict get $own $name] + $value - [dict get $operating $name]}]
+    }
+    return $nodes
+}
+
 # the state (V_CIN, VOUT) of a waveform at a time
 proc load::state_at {data time} {
     return [list [expr {[loadmeasure::value_at $data vd $time] - [loadmeasure::value_at $data vin $time]}] \
@@ -405,7 +504,12 @@ proc load::main {arguments environment} {
         set perturbation $perturbation_v
         note "[dict get $settings bench] at [dict get $settings corner], seed '[dict get $settings seed]', from [dict get $begin from]: state {[dict get $begin state]}, Jacobian {[dict get $begin jacobian]}"
 
-        open_session [write_deck $settings [dict get $begin state]]
+        set nodes {}
+        if {$sample} {
+            set nodes [start_nodes [operating_point $settings [dict get $begin state]] \
+                [dict get $begin nodes] [dict get $begin operating_point]]
+        }
+        open_session [write_deck $settings [dict get $begin state] $nodes]
 
         set cycle 0
         set started 0
@@ -420,14 +524,25 @@ proc load::main {arguments environment} {
         set from [expr {$cycle * $period + $settle_s}]
         set to [expr {$from + $measured_cycles * $period}]
         inject $settings $load::data ""
+        if {!$sample} {
+            # the nodes of the doubler at the start of the second measured
+            # cycle, where a mismatch sample starts
+            advance $settings [expr {($cycle + 1) * $period}]
+            set nodes [snapshot $settings nodes [expr {($cycle + 1) * $period}]]
+        }
         set measured [advance $settings $to]
         set figures [loadmeasure::figures $measured [dict create period $period \
             c_in $c_in_f c_load $c_load_f begin $from] $measured_cycles]
         set seconds [talk "rusage trantime"]
         close_session
 
-        # the solution at a corner, for the mismatch samples and for the record
+        # the solution at a corner, for the mismatch samples and for the
+        # record; the samples are drawn at tt and start from its solution
         if {!$sample} {
+            set operating {}
+            if {[dict get $settings corner] eq "tt"} {
+                set operating [operating_point $settings [dict get $solution next]]
+            }
             file mkdir $solutions
             set path [file join $solutions "[dict get $settings bench]_[dict get $settings corner].dict"]
             set channel [open $path.part w]
@@ -437,6 +552,8 @@ proc load::main {arguments environment} {
             puts $channel [list residual [dict get $solution residual]]
             puts $channel [list rounds [dict get $solution rounds]]
             puts $channel [list calls [dict get $solution calls]]
+            puts $channel [list nodes $nodes]
+            puts $channel [list operating_point $operating]
             close $channel
             file rename -force $path.part $path
         }

@@ -388,6 +388,84 @@ test load-46 {a mismatch sample without a solution at tt fails} -body {
     fails {start_from {bench load_500 corner tt seed 7} load/no_samples}
 } -match glob -result {{LOAD START} {a mismatch sample starts from the solution at tt*}}
 
+test load-56 {a mismatch sample starts with the nodes and the operating point at tt} -body {
+    set begin [start_from {bench load_500 corner tt seed 7}]
+    list [dict get $begin nodes] [dict get $begin operating_point]
+} -result {{xavd.xcmp_p.bias_sp 1.65 xavd.xstartup.n_foot 2.35} {xavd.xcmp_p.bias_sp 1.68 xavd.xstartup.n_foot 0.0}}
+
+test load-57 {a solution at tt without its operating point fails} -body {
+    fails {start_from {bench load_500 corner tt seed 7} load/no_operating_point}
+} -match glob -result {* {*load_500.dict: no operating_point}}
+
+test load-58 {a node without its voltage in the solution at tt fails} -body {
+    fails {start_from {bench load_500 corner tt seed 7} load/bad_nodes}
+} -match glob -result {{LOAD START} {*nodes is not a list of pairs of a node and a voltage}}
+
+test load-59 {a corner starts with no nodes} -body {
+    dict get [start_from {bench load_500 corner tt seed {}}] nodes
+} -result {}
+
+# start nodes of a mismatch sample: its own operating point moved as at tt
+test load-60 {each node moves from the sample's operating point as it moved at tt} -body {
+    # bias_sp falls by 30 mV at tt and n_foot rises by 2.35 V
+    set own {xavd.xstartup.n_foot 0.01 xavd.xcmp_p.bias_sp 1.70 xavd.extra 9.0}
+    dict map {name value} [load::start_nodes $own {xavd.xcmp_p.bias_sp 1.65 xavd.xstartup.n_foot 2.35} \
+        {xavd.xcmp_p.bias_sp 1.68 xavd.xstartup.n_foot 0.0}] {format %.4f $value}
+} -result {xavd.xcmp_p.bias_sp 1.6700 xavd.xstartup.n_foot 2.3600}
+
+test load-61 {a node missing from the operating point at tt fails} -body {
+    fails {load::start_nodes {xavd.a 1.0 xavd.b 2.0} {xavd.a 1.5 xavd.b 2.5} {xavd.a 1.2}}
+} -result {{LOAD START} {xavd.b is not in the operating point at tt}}
+
+test load-62 {a node missing from the sample's operating point fails} -body {
+    fails {load::start_nodes {xavd.b 2.0} {xavd.a 1.5 xavd.b 2.5} {xavd.a 1.2 xavd.b 2.2}}
+} -result {{LOAD START} {xavd.a is not in the operating point of the sample}}
+
+# node files of wrnodev
+test load-63 {nodes of the doubler from a file of ngspice} -body {
+    # tests/fixtures/wrnodev.ic was written by ngspice-45 from
+    # tests/cases/load/wrnodev.sp at 100.1 ns
+    load::read_nodes [file join $root tests fixtures wrnodev.ic] 100e-9 0.11e-9
+} -result {xavd.mid 0.438352}
+
+test load-64 {a file recorded just past the window fails} -body {
+    fails {load::read_nodes [file join $root tests fixtures wrnodev.ic] 100e-9 0.09e-9}
+} -match glob -result {{LOAD RUN} {*was recorded at 1.001e-07 s, not within 0.09e-9 s after 100e-9 s}}
+
+test load-65 {a file recorded before the time fails} -body {
+    fails {load::read_nodes [file join $root tests fixtures wrnodev.ic] 100.11e-9 1e-9}
+} -match glob -result {{LOAD RUN} {*was recorded at 1.001e-07 s, not within*}}
+
+test load-66 {the deck's own nodes, top nodes and inner nodes of devices are left out} -body {
+    load::read_nodes [case load/nodes/mixed.ic] 200e-9 1e-9
+} -result {xavd.xcmp_p.bias_sp 1.67857 xavd.xstartup.n_foot 2.3506}
+
+test load-67 {a voltage that is not a number fails} -body {
+    fails {load::read_nodes [case load/nodes/garbled.ic] 200e-9 1e-9}
+} -match glob -result {{LOAD RUN} {*cannot read the line '.ic v(xavd.xstartup.n_foot) = two'}}
+
+test load-68 {a file without the time of recording fails} -body {
+    fails {load::read_nodes [case load/nodes/no_time.ic] 200e-9 1e-9}
+} -match glob -result {{LOAD RUN} {*gives no time at which it was recorded}}
+
+test load-69 {a file without a node of the doubler fails} -body {
+    fails {load::read_nodes [case load/nodes/outside.ic] 200e-9 1e-9}
+} -match glob -result {{LOAD RUN} {*holds no node of the doubler}}
+
+test load-70 {a missing file fails} -body {
+    fails {load::read_nodes [case load/nodes/none.ic] 200e-9 1e-9}
+} -match glob -result {{LOAD RUN} {no node file at *}}
+
+test load-71 {a sample's deck sets its start nodes and a corner's sets none} -body {
+    set settings [load::settings load_500 $environment]
+    set sample [load::deck $settings {1.8 3.5} {xavd.xcmp_p.bias_sp 1.67 xavd.xstartup.n_foot 2.36}]
+    set corner [load::deck $settings {1.8 3.5}]
+    list [regexp -all -line {^\.ic v\(xavd\.[^)]+\)=[0-9.]+$} $sample] \
+        [regexp -line {^\.ic v\(xavd\.xstartup\.n_foot\)=2\.36$} $sample] \
+        [regexp -all -line {^\.ic v\(xavd\.[^)]+\)=} $corner] \
+        [regexp -line {^\* a corner starts from the operating point$} $corner]
+} -result {2 1 0 1}
+
 # forward bias of P1's junctions on its well
 test load-47 {the well lags VD by 2 V at the peak of VD} -body {
     check [figures {} {} {period 100e-9 c_in 100e-9 c_load 1e-6}] {well_forward_v 2.0}
