@@ -80,11 +80,12 @@ proc load::number {value} {
     return [format %.12g $value]
 }
 
-# settings of the run from the bench name and the environment of signoff
-proc load::settings {bench environment} {
-    variable benches
+# Settings of a run of one of benches (a dict of bench names to their
+# settings) from the environment of signoff; kind names the benches in a
+# refusal. The start-up testbenches take them too.
+proc load::bench_settings {bench benches kind environment} {
     if {![dict exists $benches $bench]} {
-        fail USAGE "no load testbench '$bench'; the benches are [join [dict keys $benches] {, }]"
+        fail USAGE "no $kind '$bench'; the benches are [join [dict keys $benches] {, }]"
     }
     set settings [dict merge [dict create bench $bench] [dict get $benches $bench]]
     foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST folder SIGNOFF_DIR corner SIGNOFF_CORNER fin SIGNOFF_FIN vdd SIGNOFF_VDD} {
@@ -104,12 +105,19 @@ proc load::settings {bench environment} {
             fail ENVIRONMENT "the $key file [dict get $settings $key] cannot be read"
         }
     }
+    dict set settings period [expr {1.0 / [dict get $settings fin]}]
+    return $settings
+}
+
+# settings of a load run, with the seed of a mismatch sample
+proc load::settings {bench environment} {
+    variable benches
+    set settings [bench_settings $bench $benches "load testbench" $environment]
     set seed ""
     if {[dict exists $environment SIGNOFF_SEED]} {
         set seed [dict get $environment SIGNOFF_SEED]
     }
     dict set settings seed $seed
-    dict set settings period [expr {1.0 / [dict get $settings fin]}]
     return $settings
 }
 

@@ -9,6 +9,8 @@
 
 package require Tcl 8.6
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval loadmeasure {
     # vector names of ngspice and our names for them
     variable columns {
@@ -49,53 +51,7 @@ proc loadmeasure::is_number {value} {
 # to lists of values, with the key time.
 proc loadmeasure::read_waveform {path} {
     variable columns
-    if {![file readable $path]} {
-        fail WAVEFORM "no waveform file at $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[llength $lines] < 3} {
-        fail WAVEFORM "$path holds [llength $lines] lines, too few for a waveform"
-    }
-    set header [string tolower [lindex $lines 0]]
-    set names {}
-    foreach word $header {
-        if {![dict exists $columns $word]} {
-            fail WAVEFORM "$path has the column '$word', which the testbench does not write"
-        }
-        lappend names [dict get $columns $word]
-    }
-    foreach name [dict values $columns] {
-        if {$name ni $names} {
-            fail WAVEFORM "$path has no column for $name"
-        }
-    }
-
-    set data [dict create]
-    foreach name $names {
-        dict set data $name {}
-    }
-    set number 1
-    set last -Inf
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[llength $line] != [llength $names]} {
-            fail WAVEFORM "$path line $number has [llength $line] values, not [llength $names]"
-        }
-        foreach name $names value $line {
-            if {![is_number $value]} {
-                fail WAVEFORM "$path line $number holds '$value', not a number"
-            }
-            dict lappend data $name $value
-        }
-        set time [lindex $line [lsearch -exact $names time]]
-        if {$time <= $last} {
-            fail WAVEFORM "$path line $number: time $time does not follow $last"
-        }
-        set last $time
-    }
-    return $data
+    return [wrdata::read $path $columns LOADMEASURE]
 }
 
 # value of a vector at time, by linear interpolation

@@ -38,29 +38,7 @@ namespace eval startup {
 
 proc startup::settings {bench environment} {
     variable benches
-    if {![dict exists $benches $bench]} {
-        load::fail USAGE "no start-up testbench '$bench'; the benches are [join [dict keys $benches] {, }]"
-    }
-    set settings [dict merge [dict create bench $bench] [dict get $benches $bench]]
-    foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST folder SIGNOFF_DIR corner SIGNOFF_CORNER fin SIGNOFF_FIN vdd SIGNOFF_VDD} {
-        if {![dict exists $environment $name] || [dict get $environment $name] eq ""} {
-            load::fail ENVIRONMENT "$name is not set; signoff sets it for a bench's command"
-        }
-        dict set settings $key [dict get $environment $name]
-    }
-    foreach key {fin vdd} {
-        set value [dict get $settings $key]
-        if {![steady::is_number $value] || $value <= 0} {
-            load::fail ENVIRONMENT "SIGNOFF_[string toupper $key] is '$value', not a positive number"
-        }
-    }
-    foreach key {header netlist} {
-        if {![file readable [dict get $settings $key]]} {
-            load::fail ENVIRONMENT "the $key file [dict get $settings $key] cannot be read"
-        }
-    }
-    dict set settings period [expr {1.0 / [dict get $settings fin]}]
-    return $settings
+    return [load::bench_settings $bench $benches "start-up testbench" $environment]
 }
 
 # the deck, and the times of the stop and restart of the tank (the stop lies

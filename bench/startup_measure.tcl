@@ -2,6 +2,8 @@
 
 package require Tcl 8.6
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval startmeasure {
     # columns that bench/startup.tcl writes, by the name ngspice gives them
     variable columns {time time v(vout) vout v(xavd.su) su}
@@ -24,58 +26,9 @@ proc startmeasure::fail {category message} {
     return -code error -errorcode [list STARTUP $category] $message
 }
 
-proc startmeasure::is_number {value} {
-    return [expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}]
-}
-
 proc startmeasure::read_waveform {path} {
     variable columns
-    if {![file readable $path]} {
-        fail WAVEFORM "no waveform file at $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[llength $lines] < 3} {
-        fail WAVEFORM "$path holds [llength $lines] lines, too few for a waveform"
-    }
-    set names {}
-    foreach word [string tolower [lindex $lines 0]] {
-        if {![dict exists $columns $word]} {
-            fail WAVEFORM "$path has the column '$word', which the testbench does not write"
-        }
-        lappend names [dict get $columns $word]
-    }
-    foreach name [dict values $columns] {
-        if {$name ni $names} {
-            fail WAVEFORM "$path has no column for $name"
-        }
-    }
-    set data [dict create]
-    foreach name $names {
-        dict set data $name {}
-    }
-    set number 1
-    set last -Inf
-    set at [lsearch -exact $names time]
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[llength $line] != [llength $names]} {
-            fail WAVEFORM "$path line $number has [llength $line] values, not [llength $names]"
-        }
-        foreach name $names value $line {
-            if {![is_number $value]} {
-                fail WAVEFORM "$path line $number holds '$value', not a number"
-            }
-            dict lappend data $name $value
-        }
-        set time [lindex $line $at]
-        if {$time <= $last} {
-            fail WAVEFORM "$path line $number: time $time does not follow $last"
-        }
-        set last $time
-    }
-    return $data
+    return [wrdata::read $path $columns STARTUP]
 }
 
 # time-weighted mean of a column between two times (trapezoids, with the
