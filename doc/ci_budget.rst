@@ -357,3 +357,38 @@ core-seconds (startup 1,155, startup_160 294, relink_160 287), the delay
 and calibration testbenches 2,775 s of wall time. The spec check grew by
 about 1,200 s against the run of commit 4207c54, and no margin is left
 for the testbenches still to come.
+
+Two cores with the samples from their own operating point
+---------------------------------------------------------
+
+From commit aa74a83 each mismatch sample of load_500 first finds its own
+operating point in a short ngspice session of its own, about a second,
+before its rounds (design note The doubler as a whole), and the run at tt
+that seeds the samples does the same once. ``.ci/run`` ran once under
+``taskset -c 0,1`` on a clean clone of commit aa74a83, with an empty HOME,
+while another CI run of the same commit held cores 2 to 7 for its first
+24 minutes. It took 57 minutes 17 s of wall time (``/usr/bin/time``),
+2 minutes 43 s inside the 60, and ended with exit 0 and SIGNOFF OPEN.
+``make test`` took 3,437 s, the spec check 2,845 s and the faults 288 s.
+
+==================================  =====  =======  ============  ==========
+Testbench, run of commit aa74a83     Runs   Cycles   Wall (s)      Core-s
+on two cores
+==================================  =====  =======  ============  ==========
+load_500, five corners               5      30       260           159
+load_500, 40 mismatch samples        40     230      1,080         1,000
+load_160, five corners               5      30       138           131
+load_light, five corners             5      28       118           111
+startup, five corners                5      1,016    1,068         1,040
+startup_160, tt and ss_cold          2      339      291           283
+relink_160, tt and ss_cold           2      256      292           288
+delay, five corners, three VDDA      15     -        1,282         -
+calibration, the same                15     -        1,078         -
+detector, five corners               5      -        16            -
+==================================  =====  =======  ============  ==========
+
+The samples took 230 cycles against 238 in the run of commit 4207c54, and
+their wall time counts the session of the operating point; the core-seconds
+are the transient alone. The commits after aa74a83 change no testbench's
+cost (one reader of the waveform files and of signoff's settings, and
+notes), and were not timed on two cores again.

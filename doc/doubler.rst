@@ -221,7 +221,14 @@ V_CIN within about 0.15 mV. Three attempts are recorded: a first round with
 a perturbed pair in place of the tool's Jacobian ended 22.4% off, and in
 study runs at commit 4207c54 outside CI the Newton step cut to 30 and 50 mV
 in place of 100 mV gave 14.1% and 1.99% against the 2.79% of the step as it
-stands. The item stands on signoff/pending with the figure of 2.79%.
+stands. Since the start-up issue changed the comparators, the same run
+ends its rounds 2.27% off and measures a balance of 1.12% (CI run of commit
+aa74a83), while its two measured cycles together balance to 0.013%: the
+imbalance of C_IN alternates from cycle to cycle. That is what the steep
+charge of N1 does when each cycle's imbalance moves V_CIN past its balance
+point: by estimate, not by a run, 2.27% of the load charge moves V_CIN by
+about 0.35 mV, against the 0.15 mV the balance needs. The item stands on signoff/pending with the
+figure of 1.12%.
 
 Results
 -------

@@ -34,7 +34,7 @@ The process kit is sky130A under `$PDK_ROOT`, which must be set, as must `$PYTHO
 
 ## Sign-off
 
-`signoff run signoff/avd.toml` checks the design against the limits in signoff/avd.limits.toml, which are copied unchanged from the project's lock. Items that are not built or not met yet stand on signoff/pending with their reasons, and CI prints that list. Only a run whose last line is SIGNOFF PASS is signed off. A test case of ours that fails stays in and stands on signoff/pending as a row miss:AREA:CASE with its reason. tests/all.tcl and the prediction check count such a case as a listed miss, and they fail when a listed case passes, so that its row goes. At present the verdict is SIGNOFF FAIL. In the CI run of commit b2bfe02 one mismatch sample of load_500 at tt (sample 26) ended its rounds at a balance of 1.0117% against the 1% of balance_500_mc, a row met before, while every other failing item stands on signoff/pending: no cell but the two arrays is drawn, and one own row (balance_160 at ff and -40 C) is not met.
+`signoff run signoff/avd.toml` checks the design against the limits in signoff/avd.limits.toml, which are copied unchanged from the project's lock. Items that are not built or not met yet stand on signoff/pending with their reasons, and CI prints that list. Only a run whose last line is SIGNOFF PASS is signed off. A test case of ours that fails stays in and stands on signoff/pending as a row miss:AREA:CASE with its reason. tests/all.tcl and the prediction check count such a case as a listed miss, and they fail when a listed case passes, so that its row goes. At present the verdict is SIGNOFF OPEN: every failing item stands on signoff/pending, because no cell but the two arrays is drawn and one own row (balance_160 at ff and -40 C) is not met. In the CI run of commit b2bfe02 one mismatch sample of load_500 at tt (sample 26) ended its rounds at a balance of 1.0117% against the 1% of balance_500_mc and the verdict was SIGNOFF FAIL. Since commit aa74a83 each mismatch sample starts the inner nodes of the doubler from its own operating point moved as the cycles at tt move them (design note The doubler as a whole), and in the CI run of that commit the largest balance of the 40 samples is 0.554%.
 
 ## Folders
 
