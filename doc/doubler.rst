@@ -122,27 +122,32 @@ of the comparators' switched mirrors, their offset and hold nodes and the
 nodes of the start-up cell move for some cycles after the operating point,
 because the switching pumps them away from their static values. In a study
 of sample 26 at tt (study runs of commit 2284e68, whose cells are those of
-the CI run of commit b2bfe02), with V_CIN and
-VOUT held at the solution at tt by the injection, the C_L imbalance went
--3.50, -4.52, -4.83, -4.94 and -4.96% over five cycles: a mode that falls to
-about a third each cycle, which the Newton rounds read as their own error.
-Started from the operating point, that sample ended its four rounds 1.15%
-off and measured 1.0117% (over the 1% of balance_500_mc), and 26 of the 40
-samples ended their rounds outside the tolerance. Starting every node of the
+the CI run of commit b2bfe02), with V_CIN and VOUT held at the solution at
+tt by the injection, the C_L imbalance went -3.50, -4.52, -4.83, -4.94 and
+-4.95% over five cycles: a mode that falls to about a third each cycle,
+which the Newton rounds read as their own error. Started from the operating
+point, that sample ended its four rounds 1.15% off and measured 1.0117%
+(over the 1% of balance_500_mc), and 27 of the 40 samples ended their
+rounds outside the rounds' tolerance of 0.25%. Starting every node of the
 doubler from the periodic state at tt made it worse (9 of 40 samples over
 1%, the worst 1.60%): the static voltages of the mirrors differ from sample
 to sample, so their nodes then moved from the values of tt to their own.
+
 A mismatch sample therefore starts each node of the doubler from its own
 operating point moved by as much as the cycles at tt moved that node. The
-tt run writes both, the nodes as ngspice's wrnodev reads them at the start
-of its second measured cycle and at the operating point from the state it
-hands on, and each sample finds its own operating point in a short
-ngspice session of its own (about a second) before its rounds. The nodes
-that the deck sets from the state (the gates, CAL and the drivers' latches)
-keep their values. In a study run of this change (``signoff sim`` of
-load_500 at tt with 40 samples on the schematic, the same cells) the largest
-balance fell to 0.554% (sample 15), against 1.0117% from the operating
-point, and the samples took 230 cycles in all against 239.
+run at tt writes both ends of that move into its solution: the nodes as
+ngspice's wrnodev writes them at the start of its second measured cycle,
+and the nodes at the operating point from the state it hands on to the
+samples. Each sample finds its own operating point in a short ngspice
+session of its own (about a second) before its rounds. The nodes that the
+deck sets from the state (the gates, CAL and the drivers' latches) keep
+their values. In a study run of this change (``signoff sim`` of load_500 at
+tt with 40 samples on the schematic, the same cells) the largest balance
+fell to 0.554% (sample 15), against 1.0117% from the operating point, and
+the samples took 230 cycles in all against 239; the CI run of commit
+aa74a83 gave the same figures. 17 of the 40 samples still end their rounds
+outside the tolerance of 0.25%, and each of them then measures within the
+1% of the row.
 
 At the default reltol the C_IN imbalance moved by up to 3% of the load charge
 between states 0.2 mV apart, because the steps around N1's short pulse fall
