@@ -108,6 +108,14 @@ At 160 ohm the plateau lies within 0.12 V of the architecture's table at
 every corner, and V_on is at least 224 mV under it. At 500 ohm four
 corners differ by more than 0.15 V.
 
+The same runs on the netlists of commit c399830, which have the pull-down
+on SUB, R1 at 112 um and the comparators' bias cores running in passive
+mode, gave every plateau within 2 mV of the table (``signoff sim`` as
+above with ``-j 3``, a study run outside CI): 2.163, 2.059, 2.308, 1.983
+and 2.283 V at 160 ohm and 2.430, 2.351, 2.645, 2.212 and 2.497 V at
+500 ohm, in the order of the table. Against the detector's V_on above the
+margins at 160 ohm are then 0.281, 0.303, 0.306, 0.223 and 0.300 V.
+
 At 500 ohm our plateau is 0.17 V low at tt and at ss and 100 C, 0.19 V low
 at ff and -40 C and 0.32 V low at ff and 100 C. The replica of 2/0.5 biases each switch gate close to its
 threshold, so each switch also conducts backwards, by about its replica's
