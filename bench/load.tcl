@@ -385,7 +385,7 @@ proc load::operating_point {settings state} {
     set folder [file join [dict get $settings folder] op]
     file mkdir $folder
     open_session [write_deck [dict replace $settings folder $folder] $state]
-    talk "stop when time > 0" "tran [number $max_step_s] [number [expr {[dict get $settings period]}]] 0 [number $max_step_s]"
+    talk "stop when time > 0" "tran [number $max_step_s] [number [dict get $settings period]] 0 [number $max_step_s]"
     set nodes [snapshot [dict replace $settings folder $folder] op 0]
     close_session
     return $nodes

@@ -43,10 +43,6 @@ proc loadmeasure::fail {category message} {
     return -code error -errorcode [list LOADMEASURE $category] $message
 }
 
-proc loadmeasure::is_number {value} {
-    return [expr {[string is double -strict $value] && $value > -Inf && $value < Inf}]
-}
-
 # The file of wrdata with wr_singlescale and wr_vecnames: a dict of our names
 # to lists of values, with the key time.
 proc loadmeasure::read_waveform {path} {
@@ -306,7 +302,7 @@ proc loadmeasure::off_window {data switch vdrv from to} {
 proc loadmeasure::figures {data settings cycles} {
     variable window_tail_s
     foreach key {period c_in c_load} {
-        if {![dict exists $settings $key] || ![is_number [dict get $settings $key]]} {
+        if {![dict exists $settings $key] || ![wrdata::is_number [dict get $settings $key]]} {
             fail INPUT "settings have no number for $key"
         }
     }
@@ -315,7 +311,7 @@ proc loadmeasure::figures {data settings cycles} {
     set begin [lindex $times 0]
     if {[dict exists $settings begin]} {
         set begin [dict get $settings begin]
-        if {![is_number $begin] || $begin < [lindex $times 0]} {
+        if {![wrdata::is_number $begin] || $begin < [lindex $times 0]} {
             fail INPUT "the cycles start at '$begin', outside the waveform"
         }
     }
