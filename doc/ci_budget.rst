@@ -364,7 +364,8 @@ Two cores with the samples from their own operating point
 From commit aa74a83 each mismatch sample of load_500 first finds its own
 operating point in a short ngspice session of its own, about a second,
 before its rounds (design note The doubler as a whole), and the run at tt
-that seeds the samples does the same once. ``.ci/run`` ran once under
+of each load testbench does the same once, though only that of load_500
+seeds samples. ``.ci/run`` ran once under
 ``taskset -c 0,1`` on a clean clone of commit aa74a83, with an empty HOME,
 while another CI run of the same commit held cores 2 to 7 for its first
 24 minutes. It took 57 minutes 17 s of wall time (``/usr/bin/time``),
